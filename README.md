@@ -1,0 +1,73 @@
+# beitap
+
+beitap is a library of matched layout primitives and an on-chip period-jitter tester in IHP SG13G2 1.2 V CMOS. The tester samples the cumulative distribution of a clock's period with an eight-tap delay line and a sense-amplifier flip-flop, and a Tcl post-processing package turns the tap table into a pass, fail or no-decision verdict.
+
+This checkout holds the first primitives of the delay line: the guard ring, the switched unit-load array and the current-starved delay stage. The tester itself, the other primitives and the post-processing are not built yet, and signoff/pending lists each of them.
+
+## Tools
+
+You need these on your path:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction, corner and mismatch runs, and the comparison of every figure with its limit |
+| Magic with the kit's magicrc | layout generators |
+| ngspice | benches, run by `signoff` |
+| Netgen and KLayout | LVS and DRC, run by `signoff` |
+| tclsh 8.6 with tcllib | unit tests |
+| GNU make | builds |
+
+The PDK is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk).
+
+## Set-up
+
+You build every layout, GDS and netlist with
+
+    make
+
+and run the unit tests with
+
+    make test
+
+The generators under layout/ read only the spec dicts in spec/primitives.tcl and write build/mag/CELL.mag and build/gds/CELL.gds. The hand-written subcircuits under netlist/ repeat the dict values, and `make test` compares the two.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool. You run it from the project root on a configuration in signoff/:
+
+    signoff run signoff/primitives.toml
+    signoff run signoff/tester.toml
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints. The tester's rows come from the locked limits, copied into signoff/tester.limits.toml. The primitives' own rows are in signoff/primitives.limits.toml.
+
+While you design, `signoff sim signoff/primitives.toml BENCH --corner slow` prints what one bench prints, and `--schematic` runs it on the hand-written netlist instead of the extracted one.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| guard_ring | closed p+ substrate ring and n+ n-well ring with contacts | vss, vdd |
+| cap_array | cap_cmim units with NMOS bottom-plate switches to vss and end dummies | a, b, en, vss |
+| delay_cell | inverting current-starved stage with its fixed MIM load, in its rings | in, out, vbn, vbp, vdd, vss |
+
+One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. doc/primitives.md gives the bench results, and doc/crossings.md the runs at the crossing corners.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| spec/ | Tcl spec dicts and the dict-to-netlist comparison |
+| layout/ | Magic Tcl generators |
+| netlist/ | hand-written ngspice subcircuits |
+| bench/ | ngspice decks with .measure |
+| signoff/ | configurations, limits and the pending list |
+| tests/ | tcltest suites, cases written by the project in tests/cases/, files taken from elsewhere in tests/fixtures/ |
+| doc/ | design review table and reports |
+
+## Tests
+
+`make test` runs tests/all.tcl, which prints a line for each failure and ends with a count such as `17 passed, 0 failed`. A test that fails and is kept as a known miss is listed in tests/misses.txt, still runs and is printed, and does not fail the run.
+
+## Continuous integration
+
+.ci/run installs what it needs, runs `make` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails when any of these fails.
