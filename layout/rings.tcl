@@ -58,10 +58,11 @@ proc rings::ring {diffusion contact box net} {
     # Paint the contact strip, cut by Magic on its contact grid
     frame $contact [grow $inner $contact_inset] [grow $outer -$contact_inset]
 
-    # Name the ring net on the bottom side
-    lassign $outer olx oly oux ouy
-    set middle [expr {($olx + $oux) / 2.0}]
-    area $middle $oly $middle [expr {$oly + $width}]
+    # Name the ring net in the lower left corner, outside the contacts
+    lassign $outer olx oly
+    set corner_x [expr {$olx + $contact_inset / 2.0}]
+    set corner_y [expr {$oly + $contact_inset / 2.0}]
+    area $corner_x $corner_y $corner_x $corner_y
     label $net c metal1
     return $outer
 }
@@ -92,5 +93,11 @@ proc rings::port {name layer llx lly urx ury} {
     label $name c $layer
 
     # Call Magic's own port command, which this proc hides by name
+    set last [uplevel #0 {port last}]
     uplevel #0 {port make}
+
+    # Fail loudly, since Magic makes no port where two labels share the box
+    if {[uplevel #0 {port last}] <= $last} {
+        error "port $name: another label lies under its box"
+    }
 }
