@@ -20,7 +20,7 @@ build/gds/%.gds: layout/%.tcl layout/rings.tcl spec/primitives.tcl
 	$(MAGIC) layout/$*.tcl > build/log/$*.magic.log 2>&1 < /dev/null || { tail -n 30 build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -n 30 build/log/$*.magic.log; exit 1; }
 
-test:
+test: layout
 	$(TCLSH) tests/all.tcl
 
 clean:

@@ -261,3 +261,83 @@ proc netcheck::compare {cell spec path} {
     }
     return $differences
 }
+
+# Check an extracted cell that holds only wiring
+# Signoff's LVS refuses a schematic with no device, so this stands in for the
+# guard ring: the ports must be the ones given, no device may be extracted,
+# and every pair of ports must be coupled, which holds only for separate nets.
+proc netcheck::wiring {cell ports path} {
+    if {![file readable $path]} {
+        error "cannot read extracted netlist $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set found {}
+    set inside 0
+    set elements {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string tolower [string trim $line]]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {[lindex $words 1] eq $cell} {
+                    set found [lrange $words 2 end]
+                    set inside 1
+                }
+            }
+            .ends {
+                set inside 0
+            }
+            default {
+                if {$inside} {
+                    if {[llength $words] < 3} {
+                        error "$path:$number: cannot read '$line'"
+                    }
+                    lappend elements $words
+                }
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "no subcircuit $cell in $path"
+    }
+    if {$inside} {
+        error "subcircuit $cell in $path has no .ends"
+    }
+
+    set differences {}
+    if {$found ne $ports} {
+        lappend differences "$cell: ports are $found, expected $ports"
+    }
+    set coupled {}
+    foreach words $elements {
+        set name [lindex $words 0]
+        switch -glob -- $name {
+            c* {
+                lappend coupled [lsort [lrange $words 1 2]]
+            }
+            r* {}
+            default {
+                lappend differences "$cell: $name is a device, a wiring cell holds none"
+            }
+        }
+    }
+    foreach first $ports {
+        foreach second $ports {
+            if {[string compare $first $second] >= 0} {
+                continue
+            }
+            if {[lsort [list $first $second]] ni $coupled} {
+                lappend differences "$cell: no coupling between $first and $second, so they may be one net"
+            }
+        }
+    }
+    return $differences
+}
