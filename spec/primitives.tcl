@@ -26,7 +26,7 @@ dict set primitives delay_cell {
 
 dict set primitives cap_array {
     ports {a b en vss}
-    unit {type cap_cmim w 1.25 l 1.25}
+    unit {type cap_cmim w 1.22 l 1.22}
     switch {type sg13_lv_nmos w 0.5 l 0.13 nf 1}
     units {a b}
     dummies 2

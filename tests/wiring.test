@@ -30,7 +30,7 @@ test clean "a ring as Magic extracts it passes" -body {
 
 test shorted "rings on one net are reported" -body {
     ring shorted.spice
-} -result {{guard_ring: no coupling between vdd and vss, so they may be one net}}
+} -result {{guard_ring: ports are vss, expected vss vdd} {guard_ring: no coupling between vdd and vss, so they may be one net}}
 
 test device "an extracted device is reported" -body {
     ring device.spice

@@ -1,3 +1,3 @@
-* guard_ring with both rings on one net
-.subckt guard_ring vss vdd
-.ends guard_ring
+* guard_ring with both rings bridged on Metal1, in the form Magic writes
+.subckt guard_ring vss
+.ends
