@@ -1,12 +1,12 @@
 * cap_array unit-load pair with bottom-plate switches
 
 .subckt cap_array a b en vss
-Xunit_a a bottom_a cap_cmim w=1.22u l=1.22u
-Xunit_b b bottom_b cap_cmim w=1.22u l=1.22u
-Xswitch_a bottom_a en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xswitch_b bottom_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xunit_a a bottom_a cap_cmim w=1.40u l=1.40u
+Xunit_b b bottom_b cap_cmim w=1.40u l=1.40u
+Xswitch_a bottom_a en vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+Xswitch_b bottom_b en vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * end dummies, both plates on vss
-Xdummy_1 vss vss cap_cmim w=1.22u l=1.22u
-Xdummy_2 vss vss cap_cmim w=1.22u l=1.22u
+Xdummy_1 vss vss cap_cmim w=1.40u l=1.40u
+Xdummy_2 vss vss cap_cmim w=1.40u l=1.40u
 .ends cap_array

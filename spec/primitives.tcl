@@ -26,8 +26,8 @@ dict set primitives delay_cell {
 
 dict set primitives cap_array {
     ports {a b en vss}
-    unit {type cap_cmim w 1.22 l 1.22}
-    switch {type sg13_lv_nmos w 0.5 l 0.13 nf 1}
+    unit {type cap_cmim w 1.40 l 1.40}
+    switch {type sg13_lv_nmos w 1.0 l 0.13 nf 1}
     units {a b}
     dummies 2
 }
