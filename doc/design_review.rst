@@ -46,7 +46,7 @@ The plan of the tester was reviewed before design work, and a second set of case
      - A transmission gate in series with each unit reaches 1.8 MΩ at ss, 1.08 V, -40 °C, so the switched charge and r follow the MOS corner.
      - medium
      - An NMOS switch from the bottom plate to vss, R_on C_u below 2 % of a stage, the switch charge counted in C_u, and the off state checked for forward bias.
-     - The rows cap_array.ron_cu_pct, cap_array.step_rise_ps, cap_array.step_fall_ps and cap_array.float_steady_min_v at every corner, and the same bench at the two crossings (the crossing report). r at the cold crossing after trimming: not built yet.
+     - The rows cap_array.ron_cu_pct, cap_array.step_rise_ps, cap_array.step_fall_ps and cap_array.float_steady_min_v at every corner, and the same bench at the two crossings (the crossing report). At ss, 1.08 V, -40 °C the off plate reaches -0.377 V against the row's -0.3 V; that miss is listed, and the second switch that would hold the plate is not built yet. r at the cold crossing after trimming: not built yet.
    * - 8
      - The one-probability rises again at d0 = 2 T. At slow, code 0 is 8 to 9 ns, so a search from code 0 stops at 2 T and measures two periods.
      - medium

@@ -50,7 +50,7 @@ While you design, `signoff sim signoff/primitives.toml BENCH --corner slow` prin
 | cap_array | cap_cmim units with NMOS bottom-plate switches to vss and end dummies | a, b, en, vss |
 | delay_cell | inverting current-starved stage with its fixed MIM load, in its rings | in, out, vbn, vbp, vdd, vss |
 
-One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. doc/primitives.md gives the bench results, and doc/crossings.md the runs at the crossing corners.
+One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the bench results, and the page Primitive benches at the crossings gives the runs at the crossing corners.
 
 ## Folders
 

@@ -10,7 +10,7 @@ The corners of signoff/primitives.toml pair the slow process with the low supply
 
 Each parameter takes its own `--at`. A comma inside one `--at` makes a sweep of that parameter, so `--at vdd=1.08,temp=125` is refused.
 
-These runs were made on 2026-12-23 on the extracted netlists of the layouts at commit 93c83b6, with a 1.22 um unit.
+These runs were made on 2026-12-23 on the extracted netlists of the layouts at commit edf09e4, with a 1.40 um unit and a 1.0 um switch.
 
 ## Results
 
@@ -20,15 +20,15 @@ These runs were made on 2026-12-23 on the extracted netlists of the layouts at c
 | delay_cell.stage_ps | printed | 416.6 | 272.7 | |
 | cap_array.stage_ps | 329.7 to 336.3 | 333.0 | 333.0 | yes |
 | cap_array.switching_ua | printed | 299.8 | 228.7 | |
-| cap_array.step_rise_ps | 7 to 13 | 8.444 | 7.565 | yes |
-| cap_array.step_fall_ps | 7 to 13 | 8.440 | 7.558 | yes |
-| cap_array.step_diff_pct | at most 1 | 0.049 | 0.082 | yes |
-| cap_array.ron_cu_pct | at most 2 | 1.568 | 1.405 | yes |
-| cap_array.float_steady_min_v | at least -0.3 | -0.395 | -0.138 | no at slow and cold |
-| cap_array.float_first_min_v | printed | -0.557 | -0.345 | |
+| cap_array.step_rise_ps | 7 to 13 | 10.370 | 9.185 | yes |
+| cap_array.step_fall_ps | 7 to 13 | 10.366 | 9.170 | yes |
+| cap_array.step_diff_pct | at most 1 | 0.038 | 0.173 | yes |
+| cap_array.ron_cu_pct | at most 2 | 0.928 | 0.860 | yes |
+| cap_array.float_steady_min_v | at least -0.3 | -0.377 | -0.125 | no at slow and cold |
+| cap_array.float_first_min_v | printed | -0.526 | -0.318 | |
 
 ## Rows missed
 
-plate_steady is missed at slow and cold. After the preconditioning edges the off unit's bottom plate reaches -0.395 V against a bound of -0.3 V. The plate is clamped by the switch's channel, which starts to conduct as the plate falls below its grounded gate, and the threshold is highest in the ss process at -40 °C. The bound was set for the drain junction at 125 °C, where its forward turn-on is lowest. A junction at -40 °C needs a larger forward voltage to conduct than at 125 °C, but the row is one voltage at every corner and it is not met. The remedy that the architecture gives (Delay line) is a second switch that holds the off plate at its node.
+plate_steady is missed at slow and cold. After the preconditioning edges the off unit's bottom plate reaches -0.377 V against a bound of -0.3 V. With the first design, a 1.22 um unit and a 0.5 um switch (commit 9c80a8c), it reached -0.395 V, so the wider switch moved it by only 18 mV. The plate is clamped by the switch's channel, which starts to conduct as the plate falls below its grounded gate, and the threshold is highest in the ss process at -40 °C. The bound was set for the drain junction at 125 °C, where its forward turn-on is lowest. A junction at -40 °C needs a larger forward voltage to conduct than at 125 °C, but the row is one voltage at every corner and it is not met. The remedy that the architecture gives (Delay line) is a second switch that holds the off plate at its node. It is not built yet, and the miss stands in signoff/pending as plan:crossing:plate_cold.
 
-The step at fast and hot is 7.56 ps, 0.56 ps above its lower bound, which is the least margin of any step in these runs.
+The step at fast and hot is 9.17 ps, 2.17 ps above its lower bound. With the first design it was 7.56 ps.

@@ -31,7 +31,7 @@ Before it measures, the deck trims the reference current so that the stage is 33
 
 R_on C_u comes from a third cap_array with en at vdd whose port a is driven at 1 GHz. The ratio of the bottom-plate voltage to the voltage across the unit is j w R_on C_u. The port impedance alone would give the same figure on the hand-written netlist, but it reads R_on C_u low by C_u / (C_u + C_port) once the extracted port carries wiring capacitance to vss.
 
-The off unit on node 2, which is high at the operating point, is pulled below vss on the first falling edge. The switch then conducts with its gate at 0 V and the plate as its source, and this clamp, not the drain junction, sets the plate's charge. After that the plate swings from about -0.27 V at tt. The unit on node 3 starts with its node low, and its plate stays within 20 mV of vss at its low point during the bench. plate_steady bounds the lowest point at -0.3 V, which keeps the drain junction 0.2 V short of its forward turn-on of about 0.5 V at 125 °C.
+The off unit on node 2, which is high at the operating point, is pulled below vss on the first falling edge. The switch then conducts with its gate at 0 V and the plate as its source, and this clamp, not the drain junction, sets the plate's charge. After that its low point is about -0.26 V at tt. The unit on node 3 starts with its node low, and its plate stays within 20 mV of vss at its low point during the bench. plate_steady bounds the lowest point at -0.3 V, which keeps the drain junction 0.2 V short of its forward turn-on of about 0.5 V at 125 °C.
 
 ## Running the benches
 
@@ -50,26 +50,35 @@ These figures come from
     make
     signoff sim signoff/primitives.toml delay_cell cap_array -j 3
 
-run on 2026-12-23 on the extracted netlists of the layouts at commit 93c83b6, with the benches of this page.
+run on 2026-12-23 on the extracted netlists of the layouts at commit edf09e4, with a 1.40 um unit and a 1.0 um switch, and the benches of this page.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
 | delay_cell.line_full_ns | 1.102 | 1.876 | 0.692 | at most 2.7 |
 | delay_cell.stage_ps | 326.0 | 372.2 | 299.8 | printed |
 | cap_array.stage_ps | 333.0 | 333.0 | 333.0 | 329.7 to 336.3 |
-| cap_array.switching_ua | 271.1 | 279.0 | 279.2 | printed |
-| cap_array.step_rise_ps | 8.144 | 8.422 | 7.670 | 7 to 13 |
-| cap_array.step_fall_ps | 8.146 | 8.415 | 7.673 | 7 to 13 |
-| cap_array.step_diff_pct | 0.029 | 0.077 | 0.036 | at most 1 |
-| cap_array.ron_cu_pct | 1.151 | 1.951 | 0.809 | at most 2 |
-| cap_array.float_steady_min_v | -0.276 | -0.258 | -0.272 | at least -0.3 |
-| cap_array.float_first_min_v | -0.468 | -0.470 | -0.447 | printed |
+| cap_array.switching_ua | 271.1 | 279.1 | 279.1 | printed |
+| cap_array.step_rise_ps | 9.940 | 10.344 | 9.295 | 7 to 13 |
+| cap_array.step_fall_ps | 9.938 | 10.335 | 9.298 | 7 to 13 |
+| cap_array.step_diff_pct | 0.015 | 0.090 | 0.032 | at most 1 |
+| cap_array.ron_cu_pct | 0.701 | 1.166 | 0.502 | at most 2 |
+| cap_array.float_steady_min_v | -0.260 | -0.237 | -0.262 | at least -0.3 |
+| cap_array.float_first_min_v | -0.438 | -0.436 | -0.423 | printed |
 
-Every row holds. R_on C_u at slow has the least margin, and the step at fast is within 0.7 ps of its lower bound. On the hand-written netlists (`--schematic`, same day) the step is 9.645 ps at tt, 10.00 ps at slow and 9.054 ps at fast, and R_on C_u at slow is 1.851 %. doc/crossings.md gives the figures at the crossing corners.
+Every row holds. The step moves by 11 % between fast and slow at a fixed stage delay, and R_on C_u at slow is 1.17 %, 0.83 points below its bound. On the hand-written netlists (`--schematic`, same day and commit) the step is 11.61 ps at tt, 12.13 ps at slow and 10.82 ps at fast, and R_on C_u at slow is 1.12 %. The page Primitive benches at the crossings gives the figures at the crossing corners.
+
+line_full_ns is the delay of twelve stages with the starving devices driven fully on from the bias lines. It is the floor of the line, not the delay at DAC code 31 through the bias block, which is not built yet.
 
 ## Unit size
 
-The unit side is 1.22 um. With 1.25 um units the step on the hand-written netlist was 10.18 ps at tt (the command above with `--schematic`, before the change), but the extracted cap_array adds about 0.62 fF from each bottom plate to vss, 0.18 fF between the two bottom plates and 0.14 fF from each top plate to its own bottom plate. The first two let an off unit pass more charge, and together with the delay_cell's own wiring the extracted step at tt is 16 % below the hand-written one. The last adds to the capacitance behind R_on. R_on C_u grows with the unit, so a 1.25 um unit, with 4.5 % more capacitance behind the switch, would put it at about 2.04 % at slow. With the 0.5 um switch you can therefore not have both a 10 ps step and R_on C_u below 2 %, and 1.22 um keeps the rows with the step near 8 ps at tt. A wider switch, with a proportionally larger unit, would bring the step back to 10 ps.
+The unit side is 1.40 um and the switch is 1.0/0.13 um. A first design used 1.22 um units and 0.5 um switches. It kept every row at the three corners on the extracted netlists (commit 9c80a8c), with the step at 8.14 ps at tt and 7.67 ps at fast and R_on C_u at 1.95 % at slow, which left 0.05 % to the bound. At the crossing ss, 1.08 V, -40 °C R_on C_u was 1.57 %, and the step at ff, 1.08 V, 125 °C was 7.56 ps.
+
+Two things set the choice.
+
+- R_on C_u grows with the unit. The extracted cap_array adds 0.14 fF from each top plate to its own bottom plate, which sits behind R_on as the unit does. With the 0.5 um switch, a unit large enough for a 10 ps step would put R_on C_u above 2 % at slow.
+- The extracted wiring on the bottom plate, about 0.8 fF to vss and en and 0.23 fF to the other plate, lets an off unit pass a larger share of its charge, so the extracted step is about 15 % below the hand-written one.
+
+Doubling the switch width halves R_on and doubles the drain junction and overlap on the plate. The larger plate capacitance takes a little more off C_u, and the 1.40 um unit brings the step back near 10 ps at tt. R_on C_u then falls to 1.17 % at slow. The kit's smallest cap_cmim that passes its DRC deck has a 1.145 um side, since 1.14 um fails MIM.f, and the pitch of the row is set by the TopMetal1 rules, not by the MIM.
 
 ## Hand check of the step
 
@@ -77,33 +86,33 @@ A pair adds C_u V / I_s to the line, where C_u is the unit's charge per volt wit
 
 | Quantity | Hand-written | Extracted | Source |
 |---|---|---|---|
-| unit cap_cmim, 1.22 um side | 2.428 fF | 2.428 fF | 1.5 fF/um2 area and 0.04 fF/um sidewall |
-| top plate to own bottom plate | | 0.144 fF | extracted wiring |
-| switch drain junction at 0 V | 0.223 fF | 0.223 fF | cjorbot, cjorsti and cjorgat over 0.17 um2, 1.68 um and 0.5 um |
-| switch gate-drain overlap | 0.227 fF | 0.157 fF | lov of 29.4 nm, or 20.4 nm after layout, toxovo 2.24 nm, 0.5 um wide |
-| bottom plate to vss and en | | 0.641 fF | extracted wiring |
-| bottom plate to the other bottom plate, counted twice | | 0.352 fF | extracted wiring, the two plates move in opposite directions |
-| unit off, in series with the plate's capacitance | 0.380 fF | 0.895 fF | |
-| C_u with the switch's charge | 2.048 fF | 1.677 fF | |
+| unit cap_cmim, 1.40 um side | 3.164 fF | 3.164 fF | 1.5 fF/um2 area and 0.04 fF/um sidewall |
+| top plate to own bottom plate | | 0.143 fF | extracted wiring |
+| switch drain junction at 0 V | 0.430 fF | 0.430 fF | cjorbot, cjorsti and cjorgat over 0.34 um2, 2.68 um and 1.0 um |
+| switch gate-drain overlap | 0.453 fF | 0.315 fF | lov of 29.4 nm, or 20.4 nm after layout, toxovo 2.24 nm, 1.0 um wide |
+| bottom plate to vss and en | | 0.816 fF | extracted wiring |
+| bottom plate to the other bottom plate, counted twice | | 0.465 fF | extracted wiring, the two plates move in opposite directions |
+| unit off, in series with the plate's capacitance | 0.690 fF | 1.256 fF | |
+| C_u with the switch's charge | 2.474 fF | 2.051 fF | |
 | I_s, switching_ua at tt | 276.0 uA | 271.1 uA | bench |
-| r = C_u V / I_s at 1.2 V | 8.90 ps | 7.42 ps | |
-| measured step, mean of both edges | 9.65 ps | 8.15 ps | bench at tt |
+| r = C_u V / I_s at 1.2 V | 10.75 ps | 9.08 ps | |
+| measured step, mean of both edges | 11.61 ps | 9.94 ps | bench at tt |
 
-The hand value is 8 to 9 % below the simulation in both cases. It takes the current as constant through the crossing and leaves out the next stage, which sees the slower edge of a loaded node. A factor of 2 in the current or in the switched capacitance would put the two 50 % or more apart, and an off unit that still carried its whole charge would leave no step at all.
+The hand value is 7 % below the simulation on the hand-written netlist and 9 % below on the extracted one. It takes the current as constant through the crossing and leaves out the next stage, which sees the slower edge of a loaded node. A factor of 2 in the current or in the switched capacitance would put the two 50 % or more apart, and an off unit that still carried its whole charge would leave no step at all.
 
 ## Second simulation at a 2 ps step
 
-This run repeats the tt point of the cap_array bench on the extracted netlists:
+This run repeats the tt point of the cap_array bench on the extracted netlists at commit edf09e4:
 
     signoff sim signoff/primitives.toml cap_array --corner tt --at time_step=2e-12
 
 | Figure | 10 ps step | 2 ps step |
 |---|---|---|
 | stage_ps | 333.0 | 333.0 |
-| step_rise_ps | 8.1441 | 8.1493 |
-| step_fall_ps | 8.1464 | 8.1503 |
-| step_diff_pct | 0.029 | 0.013 |
-| float_steady_min_v | -0.27628 | -0.27629 |
-| float_first_min_v | -0.4676 | -0.4676 |
+| step_rise_ps | 9.9398 | 9.9412 |
+| step_fall_ps | 9.9383 | 9.9405 |
+| step_diff_pct | 0.015 | 0.007 |
+| float_steady_min_v | -0.26026 | -0.26027 |
+| float_first_min_v | -0.43847 | -0.43846 |
 
-Each edge direction is compared on its own. The steps move by at most 0.006 ps, and the rising and falling steps stay within 0.003 ps of each other at both time steps.
+Each edge direction is compared on its own. The steps move by at most 0.003 ps, and the rising and falling steps stay within 0.002 ps of each other at both time steps.
