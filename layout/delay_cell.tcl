@@ -72,6 +72,17 @@ proc lengths {length count} {
     return [lrepeat $count $length]
 }
 
+# Strips and gate lengths of one row, starve fingers around the input fingers
+proc row_plan {shared rail starve input length_starve length_input left} {
+    set right [expr {$starve - $left}]
+    set strips [concat [lreverse [half_strips $shared $rail $left]] $shared \
+        [half_strips $shared out $input] [half_strips $shared $rail $right]]
+    set lengths [concat [lengths $length_starve $left] [lengths $length_input $input] \
+        [lengths $length_starve $right]]
+    set last_input [expr {$left + $input - 1}]
+    return [list $strips $lengths $left $last_input [expr {$starve + $input - 1}]]
+}
+
 # Place strips and gates along a row whose left edge is at zero
 proc row_layout {strips lengths} {
     global inner_strip end_strip contact diffusion_enclosure
@@ -148,6 +159,15 @@ proc gate_bar {spans first last bottom contacts} {
         square pc $x [expr {($bottom + $top) / 2.0}] $contact
     }
     return [list $left $right]
+}
+
+# Join the starve gates on both sides of the input fingers with one bar
+proc bias_gates {spans first_input last_input last stub_from stub_to bar_bottom bar_top} {
+    foreach {first end} [list 0 [expr {$first_input - 1}] [expr {$last_input + 1}] $last] {
+        gate_stubs $spans $first $end $stub_from $stub_to
+        gate_bar $spans $first $end $bar_bottom [gate_centres $spans $first $end]
+    }
+    rect metal1 [lindex $spans 0 0] $bar_bottom [lindex $spans $last 1] $bar_top
 }
 
 # Centres of a group of gates
@@ -232,25 +252,13 @@ if {[catch {
 
     # Plan the PMOS row, starve fingers split evenly around the input fingers
     set left_p [expr {$fingers_starve_p / 2}]
-    set right_p [expr {$fingers_starve_p - $left_p}]
-    set strips_p [concat [lreverse [half_strips np vdd $left_p]] np \
-        [half_strips np out $fingers_input_p] [half_strips np vdd $right_p]]
-    set lengths_p [concat [lengths $length_starve_p $left_p] [lengths $length_input_p $fingers_input_p] \
-        [lengths $length_starve_p $right_p]]
-    set first_input_p $left_p
-    set last_input_p [expr {$left_p + $fingers_input_p - 1}]
-    set last_p [expr {$fingers_starve_p + $fingers_input_p - 1}]
+    lassign [row_plan np vdd $fingers_starve_p $fingers_input_p $length_starve_p $length_input_p $left_p] \
+        strips_p lengths_p first_input_p last_input_p last_p
 
     # Plan the NMOS row, an odd starve finger going left
-    set right_n [expr {$fingers_starve_n / 2}]
-    set left_n [expr {$fingers_starve_n - $right_n}]
-    set strips_n [concat [lreverse [half_strips nn vss $left_n]] nn \
-        [half_strips nn out $fingers_input_n] [half_strips nn vss $right_n]]
-    set lengths_n [concat [lengths $length_starve_n $left_n] [lengths $length_input_n $fingers_input_n] \
-        [lengths $length_starve_n $right_n]]
-    set first_input_n $left_n
-    set last_input_n [expr {$left_n + $fingers_input_n - 1}]
-    set last_n [expr {$fingers_starve_n + $fingers_input_n - 1}]
+    set left_n [expr {$fingers_starve_n - $fingers_starve_n / 2}]
+    lassign [row_plan nn vss $fingers_starve_n $fingers_input_n $length_starve_n $length_input_n $left_n] \
+        strips_n lengths_n first_input_n last_input_n last_n
 
     # Centre both rows on the middle strip of their input fingers
     set layout_p [row_layout $strips_p $lengths_p]
@@ -290,13 +298,7 @@ if {[catch {
     # Join the PMOS bias gates above the row
     set vbp_bottom [expr {$top_p + $bar_gap}]
     set vbp_top [expr {$vbp_bottom + $bar_height}]
-    set first_right_p [expr {$last_input_p + 1}]
-    gate_stubs $spans_p 0 [expr {$first_input_p - 1}] $top_p $vbp_bottom
-    gate_stubs $spans_p $first_right_p $last_p $top_p $vbp_bottom
-    gate_bar $spans_p 0 [expr {$first_input_p - 1}] $vbp_bottom \
-        [gate_centres $spans_p 0 [expr {$first_input_p - 1}]]
-    gate_bar $spans_p $first_right_p $last_p $vbp_bottom [gate_centres $spans_p $first_right_p $last_p]
-    rect metal1 [lindex $spans_p 0 0] $vbp_bottom [lindex $spans_p $last_p 1] $vbp_top
+    bias_gates $spans_p $first_input_p $last_input_p $last_p $top_p $vbp_bottom $vbp_bottom $vbp_top
 
     # Join the PMOS input gates below the row, contacts between the gates
     set in_p_bottom [expr {$bottom_p - $bars}]
@@ -324,13 +326,7 @@ if {[catch {
     # Join the NMOS bias gates below the row
     set vbn_bottom [expr {$bottom_n - $bars}]
     set vbn_top [expr {$vbn_bottom + $bar_height}]
-    set first_right_n [expr {$last_input_n + 1}]
-    gate_stubs $spans_n 0 [expr {$first_input_n - 1}] $vbn_top $bottom_n
-    gate_stubs $spans_n $first_right_n $last_n $vbn_top $bottom_n
-    gate_bar $spans_n 0 [expr {$first_input_n - 1}] $vbn_bottom \
-        [gate_centres $spans_n 0 [expr {$first_input_n - 1}]]
-    gate_bar $spans_n $first_right_n $last_n $vbn_bottom [gate_centres $spans_n $first_right_n $last_n]
-    rect metal1 [lindex $spans_n 0 0] $vbn_bottom [lindex $spans_n $last_n 1] $vbn_top
+    bias_gates $spans_n $first_input_n $last_input_n $last_n $vbn_top $bottom_n $vbn_bottom $vbn_top
 
     # Run the PMOS tracks, out nearest the NMOS row and vdd out to the ring
     set well_ring_x [expr {$well_urx - $rings::well_overlap - $rings::width / 2.0}]
