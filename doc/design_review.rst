@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tester was reviewed before design work, and a second set of cases was raised later by reading the plan. This table keeps each finding, its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" means that the part or the bench does not exist in this checkout, and signoff/pending lists it.
+The design review of the tester found its first cases in the plan before design work, and a second set of cases was raised later by reading the plan. This table keeps each finding, its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" means that the part or the bench does not exist in this checkout, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ if {[file exists $listfile]} {
 tcltest::configure -testdir $here -singleproc 1 -outfile $outfile -verbose {body error}
 tcltest::runAllTests
 
-# Collect failed test names
+# Judge the tcltest output
 if {![file readable $outfile]} {
     puts "tests: no tcltest output at $outfile"
     exit 1
@@ -37,29 +37,11 @@ set channel [open $outfile r]
 set output [read $channel]
 close $channel
 puts $output
-set failed [lsort -unique [regexp -all -inline -line {^==== (\S+) FAILED} $output]]
-set failed [lmap {whole name} $failed {set name}]
-if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped failcount]} {
-    puts "tests: no summary line in the tcltest output"
+source [file join $here runner.tcl]
+if {[catch {runner::verdict $output $misses} result]} {
+    puts "tests: $result"
     exit 1
 }
-if {[regexp -line {^Test files exiting with errors:} $output] || [regexp {Error in } $output]} {
-    puts "tests: a test file did not run to its end"
-    exit 1
-}
-
-# Split misses from failures
-set listed [lmap name $failed {expr {$name in $misses ? $name : [continue]}}]
-set unlisted [lmap name $failed {expr {$name in $misses ? [continue] : $name}}]
-set mended [lmap name $misses {expr {$name in $failed ? [continue] : $name}}]
-foreach name $listed {
-    puts "listed miss: $name"
-}
-foreach name $mended {
-    puts "listed miss now passes, take it off tests/misses.txt: $name"
-}
-puts "$passed passed, $failcount failed ([llength $listed] of them listed misses), $skipped skipped"
-if {$skipped > 0 || [llength $unlisted] || [llength $mended]} {
-    exit 1
-}
-exit 0
+lassign $result code lines
+puts [join $lines \n]
+exit $code

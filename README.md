@@ -66,7 +66,7 @@ One cap_array pair (two units, two switches, one enable) on two adjacent delay_c
 
 ## Tests
 
-`make test` runs tests/all.tcl, which prints a line for each failure and ends with a count such as `17 passed, 0 failed`. A test that fails and is kept as a known miss is listed in tests/misses.txt, still runs and is printed, and does not fail the run.
+`make test` runs tests/all.tcl, which prints a line for each failure and ends with a count such as `36 passed, 0 failed (0 of them listed misses), 0 skipped`. A test that fails and is kept as a known miss is listed in tests/misses.txt, still runs and is printed, and does not fail the run. The run fails on any other failure, on a skipped test, on a listed miss that now passes, and on tcltest output that it can't read, such as a test file that stops with an error or a missing summary line. tests/runner.tcl holds that verdict, and tests/runner.test tests it.
 
 ## Continuous integration
 
