@@ -1,12 +1,6 @@
 # Capacitor array cell
 
-source spec/primitives.tcl
-source layout/rings.tcl
-
-set cell cap_array
-set spec [dict get $primitives $cell]
-set mag build/mag/$cell.mag
-set gds build/gds/$cell.gds
+source layout/cell.tcl
 
 # Kit rules in um, from the kit's KLayout deck unless noted
 namespace eval rule {
@@ -190,14 +184,8 @@ proc draw_switch {x dir w l nf} {
     return [list $sources $gate_x $gate_y]
 }
 
-# Remove old outputs so a failed run leaves no GDS
-file delete -force $mag $gds
-file mkdir build/mag build/gds
-
-if {[catch {
-    drc off
+cell::generate cap_array {
     units microns
-    load $cell -silent
 
     # Read the unit, switch and row from the spec
     set unit [dict get $spec unit]
@@ -306,15 +294,6 @@ if {[catch {
     set middle [expr {($ring_y0 + $ring_y1) / 2.0}]
     rings::port vss metal1 $ring_x0 [expr {$middle - 0.2}] [expr {$ring_x0 + $ring_width}] [expr {$middle + 0.2}]
 
-    # Write the cell
-    # The GDS goes first, since saving under a path renames the cell.
-    select top cell
-    puts "$cell: [box values] um, unit pitch $pitch um"
-    gds write $gds
-    save $mag
-} message]} {
-    puts stderr "$cell: $message\n$::errorInfo"
-    file delete -force $gds
-    exit 1
+    # Report the pitch
+    puts "$cell: unit pitch $pitch um"
 }
-quit -noprompt

@@ -1,11 +1,6 @@
 # Delay cell
 
-set cell delay_cell
-set gds [file normalize build/gds/$cell.gds]
-
-# Remove old outputs so a failed run leaves no GDS
-file delete -force build/mag/$cell.mag $gds
-file mkdir build/mag build/gds
+source layout/cell.tcl
 
 # Device rules in um
 set contact 0.16
@@ -209,18 +204,7 @@ proc via_stack {x y from to} {
     }
 }
 
-if {[catch {
-    source spec/primitives.tcl
-    source layout/rings.tcl
-    set spec [dict get $primitives $cell]
-
-    # Work in the Magic folder, since a path given to save becomes the cell name
-    cd build/mag
-
-    # Open an empty cell
-    drc off
-    load $cell -silent
-
+cell::generate delay_cell {
     # Read the devices
     foreach {name type} {starve_p sg13_lv_pmos input_p sg13_lv_pmos input_n sg13_lv_nmos starve_n sg13_lv_nmos} {
         set device [device $name $type]
@@ -415,15 +399,4 @@ if {[catch {
     rings::port out metal2 [expr {-$wire / 2.0}] $out_label [expr {$wire / 2.0}] [expr {$out_label + 0.3}]
     rings::port vdd metal1 [expr {$well_ring_x - 0.3}] $np_y [expr {$well_ring_x + 0.3}] [expr {$np_y + 0.4}]
     rings::port vss metal1 [expr {$substrate_ring_x - 0.3}] $nn_y [expr {$substrate_ring_x + 0.3}] [expr {$nn_y + 0.4}]
-
-    # Write the cell
-    select top cell
-    puts "$cell: bounding box [box values] um"
-    save $cell
-    gds write $gds
-} message]} {
-    puts stderr "$cell: $message\n$::errorInfo"
-    file delete -force $gds
-    exit 1
 }
-quit -noprompt
