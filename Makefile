@@ -14,7 +14,7 @@ all: layout
 layout: $(GDS)
 
 # Magic generators
-build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/rings.tcl spec/primitives.tcl
+build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/draw.tcl layout/rings.tcl spec/primitives.tcl
 	@mkdir -p build/gds build/mag build/log
 	@echo "magic: $*"
 	$(MAGIC) layout/$*.tcl > build/log/$*.magic.log 2>&1 < /dev/null || { tail -n 30 build/log/$*.magic.log; exit 1; }

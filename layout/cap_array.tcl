@@ -1,6 +1,7 @@
 # Capacitor array cell
 
 source layout/cell.tcl
+source layout/draw.tcl
 
 # Kit rules in um, from the kit's KLayout deck unless noted
 namespace eval rule {
@@ -36,25 +37,8 @@ namespace eval rule {
     variable poly_contact_offset 0.62
 }
 
-# Round to the 5 nm grid
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint a rectangle in um
-proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    paint $layer
-}
-
-# Paint a square of side size centred on a point
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Stack Via1 to Via4 on one point, Metal2 to Metal4 pads first
-proc via_stack {x y} {
+proc drain_stack {x y} {
     foreach metal {m2 m3 m4} {
         square $metal $x $y $rule::pad
     }
@@ -179,7 +163,7 @@ proc draw_switch {x dir w l nf} {
     # Lift the drain to a Metal5 tab on the plate
     set tab [expr {$rule::via / 2.0 + $rule::metal1_enclosure}]
     rect m5 [expr {$x - $tab}] [expr {$y - $tab}] [expr {$x + $tab}] [expr {-$rule::mim_enclosure}]
-    via_stack $x $y
+    drain_stack $x $y
 
     return [list $sources $gate_x $gate_y]
 }
@@ -197,7 +181,7 @@ cell::generate cap_array {
     set switch_nf [dict get $switch_spec nf]
     set unit_ports [dict get $spec units]
     set dummies [dict get $spec dummies]
-    set contacted [snap [expr {$rule::contact + 2 * $rule::contact_enclosure}]]
+    set contacted [rings::snap [expr {$rule::contact + 2 * $rule::contact_enclosure}]]
     if {$switch_w < $contacted} {
         error "switch w $switch_w is under $contacted um, too narrow for a diffusion contact"
     }
@@ -212,7 +196,7 @@ cell::generate cap_array {
     set outer_reach [expr {$drain_strip * $strip_pitch + $rule::metal1_width / 2.0}]
     set inner_reach [expr {($switch_nf - $drain_strip) * $strip_pitch \
         + $rule::poly_contact_offset + $rule::metal1_width / 2.0}]
-    set pitch [snap [expr {max($top_w + $rule::top_space, \
+    set pitch [rings::snap [expr {max($top_w + $rule::top_space, \
         $w + 2 * $rule::mim_enclosure + $rule::metal5_wide_space, \
         2 * $inner_reach + $rule::device_space, \
         $inner_reach + $outer_reach + $rule::device_space)}]]
@@ -283,7 +267,7 @@ cell::generate cap_array {
         set reach [expr {$ring_x + $side * $rule::pad / 2.0}]
         rect m5 [expr {min($edge, $reach)}] [expr {-$rule::mim_enclosure}] \
             [expr {max($edge, $reach)}] [expr {$l + $rule::mim_enclosure}]
-        via_stack $ring_x [expr {$l / 2.0}]
+        drain_stack $ring_x [expr {$l / 2.0}]
     }
 
     # Bring en across the bottom of the ring on Metal2

@@ -1,6 +1,7 @@
 # Guard ring cell
 
 source layout/cell.tcl
+source layout/draw.tcl
 
 cell::generate guard_ring {
     # Draw the n-well ring around the inner box
