@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 PRIMITIVES := guard_ring cap_array delay_cell
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 
-.PHONY: all layout test clean
+.PHONY: all layout test check-rings clean
 
 all: layout
 
@@ -19,6 +19,17 @@ build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/draw.tcl layout/rings.tcl s
 	@echo "magic: $*"
 	$(MAGIC) layout/$*.tcl > build/log/$*.magic.log 2>&1 < /dev/null || { tail -n 30 build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -n 30 build/log/$*.magic.log; exit 1; }
+
+# Guard-ring check on every primitive, which fails unless the script ends with its PASS line
+check-rings: layout layout/ringcheck.tcl
+	@mkdir -p build/log
+	@echo "ringcheck: $(PRIMITIVES)"
+	@$(MAGIC) layout/ringcheck.tcl $(PRIMITIVES) > build/log/ringcheck.log 2>&1 < /dev/null; \
+	status=$$?; \
+	grep '^ringcheck: ' build/log/ringcheck.log; \
+	if [ $$status -ne 0 ] || ! tail -n 1 build/log/ringcheck.log | grep -q '^ringcheck: PASS'; then \
+		echo "ringcheck: failed with status $$status, see build/log/ringcheck.log"; exit 1; \
+	fi
 
 test: layout
 	$(TCLSH) tests/all.tcl

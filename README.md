@@ -42,6 +42,10 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fa
 
 While you design, `signoff sim signoff/primitives.toml BENCH --corner slow` prints what one bench prints, and `--schematic` runs it on the hand-written netlist instead of the extracted one.
 
+## Guard-ring check
+
+`make check-rings` runs layout/ringcheck.tcl in Magic on every cell of the Makefile's PRIMITIVES list, and `magic -dnull -noconsole -rcfile $MAGICRC layout/ringcheck.tcl CELL ...` runs it on the cells you name (`-mag DIR` reads the .mag files from another folder). The check flattens build/mag/CELL.mag, writes it as CIF and takes each piece of diffusion under poly as one MOS finger. An NMOS finger must lie inside a closed p+ substrate ring, and a PMOS finger, which sits in an n-well, inside a closed n+ n-well ring. A ring is the tap diffusion of the right implant within 0.25 um of a contact cut on it, so it is open where its diffusion is cut or where two of its cuts are more than 0.50 um apart, which is the case when one cut is missing from a side. You get one line for each cell and a last line of PASS or FAIL that names every unguarded cell, with up to two of its fingers given in um. A missing, cut-off or garbled .mag file, a missing subcell, a cell with no diffusion, a cell whose spec dict lists a device type that its layout lacks and any error in the script all fail the check.
+
 ## Cells
 
 | Cell | Contents | Ports |
