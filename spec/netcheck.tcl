@@ -158,6 +158,39 @@ proc netcheck::mim {name spec nodes} {
     return [dict create type [dict get $spec type] nodes $nodes params $params]
 }
 
+# Read a dict size in um, refusing text that is not a number
+proc netcheck::size {name spec key} {
+    if {![dict exists $spec $key]} {
+        error "device $name has no $key"
+    }
+    set value [dict get $spec $key]
+    if {![string is double -strict $value]} {
+        error "device $name: $key is not a number: $value"
+    }
+    return $value
+}
+
+# Expected instance of an rppd entry
+# The kit's rppd takes its bends as b, which a straight body leaves at 0.
+proc netcheck::resistor {name spec} {
+    foreach key {type ends bulk} {
+        if {![dict exists $spec $key]} {
+            error "device $name has no $key"
+        }
+    }
+    set ends [dict get $spec ends]
+    if {[llength $ends] != 2} {
+        error "device $name needs two ends, the dict gives '$ends'"
+    }
+    set bends [expr {[dict exists $spec bends] ? [netcheck::size $name $spec bends] : 0}]
+    set params [dict create \
+        w [expr {[netcheck::size $name $spec w] * 1e-6}] \
+        l [expr {[netcheck::size $name $spec l] * 1e-6}] \
+        b $bends]
+    return [dict create type [dict get $spec type] nodes [concat $ends [dict get $spec bulk]] \
+        params $params defaults {b 0}]
+}
+
 # Expand a spec dict into expected instances
 proc netcheck::expected {cell spec} {
     set expect [dict create]
@@ -173,6 +206,28 @@ proc netcheck::expected {cell spec} {
                 lappend nodes [dict get $device $terminal]
             }
             dict set expect x$name [netcheck::mos $name $device $nodes]
+        }
+    }
+
+    # Named resistors
+    if {[dict exists $spec resistors]} {
+        dict for {name resistor} [dict get $spec resistors] {
+            dict set expect x$name [netcheck::resistor $name $resistor]
+        }
+    }
+
+    # Named capacitors, top plate first
+    if {[dict exists $spec capacitors]} {
+        dict for {name capacitor} [dict get $spec capacitors] {
+            foreach terminal {top bottom} {
+                if {![dict exists $capacitor $terminal]} {
+                    error "device $name has no terminal $terminal"
+                }
+            }
+            netcheck::size $name $capacitor w
+            netcheck::size $name $capacitor l
+            dict set expect x$name [netcheck::mim $name $capacitor \
+                [list [dict get $capacitor top] [dict get $capacitor bottom]]]
         }
     }
 
@@ -241,11 +296,14 @@ proc netcheck::compare {cell spec path} {
             lappend differences "$cell: $name connects [dict get $have nodes], the dict says [dict get $want nodes]"
         }
         dict for {key value} [dict get $want params] {
-            if {![dict exists $have params $key]} {
+            if {[dict exists $have params $key]} {
+                set actual [dict get $have params $key]
+            } elseif {[dict exists $want defaults $key]} {
+                set actual [dict get $want defaults $key]
+            } else {
                 lappend differences "$cell: $name has no $key"
                 continue
             }
-            set actual [dict get $have params $key]
             if {abs($actual - $value) > $tolerance * abs($value)} {
                 lappend differences "$cell: $name has $key=[netcheck::show $key $actual], the dict says [netcheck::show $key $value]"
             }

@@ -24,6 +24,16 @@ set array_spec {
     dummies 2
 }
 
+set bias_spec {
+    resistors {
+        resistor_1 {type rppd w 0.5 l 18.0 ends {vdd r1} bulk vss}
+        resistor_2 {type rppd w 0.5 l 18.0 ends {r1 nref} bulk vss}
+    }
+    capacitors {
+        decouple_n {type cap_cmim w 25.0 l 105.565 top vbn bottom vss}
+    }
+}
+
 proc check {cell spec name} {
     return [netcheck::compare $cell $spec [file join $::cases $name]]
 }
@@ -73,6 +83,67 @@ test extra-unit "an extra unit is reported" -body {
 test ring-device "a device in the empty guard ring is reported" -body {
     check guard_ring {ports {vss vdd}} guard_ring_device.spice
 } -result {{guard_ring: xstray is in the netlist but not in the dict}}
+
+# Resistors and capacitors
+test bias-close "resistors and a capacitor as the dict gives them agree, b=0 written or left out" -body {
+    check bias $bias_spec bias_close.spice
+} -result {}
+
+test resistor-length "a longer resistor body is reported" -body {
+    check bias $bias_spec bias_long.spice
+} -result {{bias: xresistor_2 has l=18.5u, the dict says 18u}}
+
+test resistor-bulk "a resistor bulk on the wrong net is reported" -body {
+    check bias $bias_spec bias_bulk.spice
+} -result {{bias: xresistor_1 connects vdd r1 vdd, the dict says vdd r1 vss}}
+
+test resistor-bends "a bent body where the dict gives a straight one is reported" -body {
+    check bias $bias_spec bias_bent.spice
+} -result {{bias: xresistor_1 has b=1, the dict says 0}}
+
+test resistor-bends-given "the dict's bends are compared with b" -body {
+    set spec $bias_spec
+    dict set spec resistors resistor_1 bends 1
+    check bias $spec bias_bent.spice
+} -result {}
+
+test capacitor-plates "exchanged capacitor plates are reported" -body {
+    check bias $bias_spec bias_plates.spice
+} -result {{bias: xdecouple_n connects vss vbn, the dict says vbn vss}}
+
+test capacitor-length "a capacitor 65 nm short is reported" -body {
+    check bias $bias_spec bias_short_cap.spice
+} -result {{bias: xdecouple_n has l=105.5u, the dict says 105.565u}}
+
+test capacitor-missing "a missing capacitor is reported" -body {
+    check bias $bias_spec bias_no_cap.spice
+} -result {{bias: xdecouple_n is in the dict but not in the netlist}}
+
+test resistor-extra "an extra resistor is reported" -body {
+    check bias $bias_spec bias_extra.spice
+} -result {{bias: xresistor_3 is in the netlist but not in the dict}}
+
+test resistor-garbled "an unreadable resistor length is an error" -body {
+    check bias $bias_spec bias_garbled.spice
+} -returnCodes error -match glob -result {*:4: not a number: 18x5u}
+
+test resistor-dict-garbled "an unreadable width in the dict is an error" -body {
+    set spec $bias_spec
+    dict set spec resistors resistor_2 w 0.5um
+    check bias $spec bias_close.spice
+} -returnCodes error -result {device resistor_2: w is not a number: 0.5um}
+
+test resistor-one-end "a resistor with one end in the dict is an error" -body {
+    set spec $bias_spec
+    dict set spec resistors resistor_2 ends r1
+    check bias $spec bias_close.spice
+} -returnCodes error -result {device resistor_2 needs two ends, the dict gives 'r1'}
+
+test capacitor-no-top "a capacitor without a top plate in the dict is an error" -body {
+    set spec $bias_spec
+    dict unset spec capacitors decouple_n top
+    check bias $spec bias_close.spice
+} -returnCodes error -result {device decouple_n has no terminal top}
 
 # Unreadable input
 test missing-file "a missing netlist is an error" -body {

@@ -1,0 +1,7 @@
+* bias capacitor missing
+
+.subckt bias vdd vss nref vbn
+Xresistor_1 vdd r1 vss rppd w=0.5u l=18u b=0
+Xresistor_2 r1 nref vss rppd w=0.5u
++ l=18u
+.ends bias
