@@ -1,0 +1,20 @@
+inv_pair_cc picks, A slower on the falling edge
+
+* Dummy circuit for the operating point
+Vone one 0 1
+Rone one 0 1k
+
+.control
+op
+let delay_a_rise = 18.0e-12
+let delay_b_rise = 18.2e-12
+let delay_a_fall = 20.6e-12
+let delay_b_fall = 20.0e-12
+let edge_a_rise = 18e-12
+let edge_b_rise = 19e-12
+let edge_a_fall = 21e-12
+let edge_b_fall = 20e-12
+.include ../../../bench/inv_pair_cc_picks.ctl
+.endc
+
+.end
