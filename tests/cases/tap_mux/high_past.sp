@@ -1,0 +1,7 @@
+tap_mux picks, an expected-high level just below 90 % of vdd
+.control
+.include baseline.ctl
+let en_levels[7] = 1.079
+.include ../../../bench/tap_mux_picks.ctl
+.endc
+.end
