@@ -1,0 +1,14 @@
+bias_rppd line estimate, measures that found no edge, presets left
+
+Rplace place 0 1k
+
+.control
+let rise_31 = 1
+let fall_31 = 0.45e-9
+let rise_0 = 1.5e-9
+let fall_0 = -1
+.include ../../../bench/bias_rppd_line.ctl
+print line_code31_ns line_code0_ns
+.endc
+
+.end

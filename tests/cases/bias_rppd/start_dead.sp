@@ -1,0 +1,12 @@
+bias_rppd start-up figure, the ramped cell left with no current
+
+Rplace place 0 1k
+
+.control
+let steady_current = 10e-6
+let ramped_current = 1e-12
+.include ../../../bench/bias_rppd_start.ctl
+print start_pct
+.endc
+
+.end

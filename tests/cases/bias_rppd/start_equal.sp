@@ -1,0 +1,12 @@
+bias_rppd start-up figure, both cells at their operating point
+
+Rplace place 0 1k
+
+.control
+let steady_current = 9.4e-6
+let ramped_current = 9.4e-6
+.include ../../../bench/bias_rppd_start.ctl
+print start_pct
+.endc
+
+.end

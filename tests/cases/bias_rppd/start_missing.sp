@@ -1,0 +1,11 @@
+bias_rppd start-up figure, the ramped current missing
+
+Rplace place 0 1k
+
+.control
+let steady_current = 9.4e-6
+.include ../../../bench/bias_rppd_start.ctl
+print start_pct
+.endc
+
+.end
