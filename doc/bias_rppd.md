@@ -131,8 +131,32 @@ The constant-gm formula is tight only with the beta that the reference diode sho
 
 The hand noise is 10 % and 23 % below .noise, which leaves out the induced gate noise, the switches and the reference's share, and would show a factor of 2 in a gm or the line capacitance. The replica current is 4 % below, the difference of one 3 um finger against three 4 um fingers.
 
+## Coarse LSB
+
+A base of 9 units makes the coarse LSB at the long end of the range about 11 % larger than a base of 10 would. The study deck bench/study/trim_codes.sp steps all 32 codes on a chain of delay_cell stages biased by the cell, and scales three stages of both edges to the twelve-stage line, as the reach rows do. It has its own configuration, so CI does not run it:
+
+    signoff sim bench/study/trim_codes.toml trim_codes --schematic -j 3
+
+It ran on 2026-12-23 on the hand-written netlists of bias_rppd and delay_cell at commit b62d959, and took about 40 s a corner on one thread. The line carries no tap or fine load.
+
+| Code | tt (ns) | slow (ns) | fast (ns) |
+|---|---|---|---|
+| 0 | 5.931 | 5.968 | 5.750 |
+| 1 | 5.422 | 5.513 | 5.204 |
+| 2 | 5.014 | 5.148 | 4.781 |
+| 3 | 4.667 | 4.837 | 4.410 |
+| 4 | 4.369 | 4.586 | 4.098 |
+| 5 | 4.119 | 4.359 | 3.832 |
+| 6 | 3.905 | 4.167 | 3.614 |
+| 7 | 3.714 | 3.996 | 3.413 |
+| 8 | 3.540 | 3.851 | 3.234 |
+| 16 | 2.677 | 3.105 | 2.351 |
+| 31 | 1.997 | 2.567 | 1.659 |
+
+Near 5 ns one code step is 408 ps at tt (codes 1 to 2), 311 ps at slow (codes 2 to 3) and 423 ps at fast (codes 1 to 2). Near 4 ns it is 214 ps at tt, 171 ps at slow and 266 ps at fast. The architecture (section Trim) expects about 270, 210 and 350 ps near 5 ns and plans a fine range of about 390 ps at fast, so near 5 ns at tt and fast the fine range would fall short by about 10 % on this bare line. The tap and fine arrays of the tester lengthen every code's delay, which moves 5 ns to a higher code with a smaller step, so the real line lies between these figures and the architecture's.
+
 ## Open items
 
 - Removing start_kick changes nothing in the start-up bench. In scratch runs of the hand-written netlist with start_kick deleted, the ramped cell reached 100 % at every corner with ramps of 1 us and 100 us, and an operating point started near the zero state (nref at 0 V, pgate at vdd) converged to the operating current. In the kit's model the core's loop gain in weak inversion is about K = 4, so the zero state does not hold, and start_pct cannot show that the start-up devices work.
-- A base of 9 units makes the coarse LSB at the long end of the range about 11 % larger than a base of 10. At fast, code 0 gives about 5.5 ns, so a 5 ns period lies near code 1, where one step is about a tenth of the delay, near 500 ps against the architecture's 350 ps. The fine coverage row of the delay-line issue must be checked against it.
+- The coarse LSB near 5 ns exceeds the architecture's estimate at tt and fast (section Coarse LSB). The coverage row of the fine code, which is not built yet, must be checked against it.
 - The decoupling margins, 2.2 fF on vbn at fast and 4.6 fF on vbp at slow, move with any change of the wiring or the diodes on a line.

@@ -122,6 +122,25 @@ A steady enable dips by up to 14 % of vdd when the three tap inputs change toget
 
 On one thread ngspice takes 3.3 s at tt, 3.3 s at slow and 3.5 s at fast on the extracted netlists, with 80 extracted fingers (61 in tap_mux, 2 in each cap_array and 17 in the delay_cell). `signoff sim` adds about 2 s a corner for the extraction.
 
+## Crossings
+
+The bench was run once outside CI at the two crossings of the primitive benches, on the extracted netlists at commit 8dc51b9, with
+
+    signoff sim signoff/primitives.toml inv_pair_cc tap_mux --corner slow --at temp=-40 -j 2
+    signoff sim signoff/primitives.toml inv_pair_cc tap_mux --corner fast --at vdd=1.08 --at temp=125 -j 2
+
+| Figure | Slow and cold (ss, 1.08 V, -40 °C) | Fast and hot (ff, 1.08 V, 125 °C) | Row |
+|---|---|---|---|
+| wrong_outputs | 0 | 0 | 0 |
+| settle_ps | 176.9 | 120.6 | at most 250 |
+| glitch_pct | 15.7 | 12.0 | printed |
+| hold_high_v | 0.0035 | 0.0040 | -0.1 to 0.1 |
+| hold_low_v | -0.0038 | -0.0044 | -0.1 to 0.1 |
+| gate_delay_ps | 152.6 | 100.3 | at most 166 |
+| path_diff_ps | 2.80 | 1.19 | printed |
+
+Every row holds at both crossings. The gate keeps 13 ps of margin when slow and cold, its smallest anywhere.
+
 ## Hand checks
 
 ### One code against the truth table
