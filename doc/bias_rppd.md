@@ -155,6 +155,100 @@ It ran on 2026-12-23 on the hand-written netlists of bias_rppd and delay_cell at
 
 Near 5 ns one code step is 408 ps at tt (codes 1 to 2), 311 ps at slow (codes 2 to 3) and 423 ps at fast (codes 1 to 2). Near 4 ns it is 214 ps at tt, 171 ps at slow and 266 ps at fast. The architecture (section Trim) expects about 270, 210 and 350 ps near 5 ns and plans a fine range of about 390 ps at fast, so near 5 ns at tt and fast the fine range would fall short by about 10 % on this bare line. The tap and fine arrays of the tester lengthen every code's delay, which moves 5 ns to a higher code with a smaller step, so the real line lies between these figures and the architecture's.
 
+## Crossings and the reference
+
+This section is a design study on the hand-written netlists of bias_rppd and delay_cell. It is not a signed-off result, and no product netlist was changed for it. The study configuration bench/study/reference_crossings.toml, which CI does not run, holds seven points. The first three are the library's corners, and the others are the crossings of the architecture (section Corners).
+
+| Point | MOS | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 °C | typical |
+| slow | ss | 1.08 V | 125 °C | worst case |
+| fast | ff | 1.32 V | -40 °C | best case |
+| slow_cold | ss | 1.08 V | -40 °C | worst case |
+| fast_hot | ff | 1.08 V | 125 °C | best case |
+| slow_bcs | ss | 1.08 V | 125 °C | best case |
+| fast_wcs | ff | 1.32 V | -40 °C | worst case |
+
+slow_cold and fast_hot are the same as `--corner slow --at temp=-40` and `--corner fast --at vdd=1.08 --at temp=125`. The passives cannot be crossed with `--at`, since signoff sim takes `--at res=bcs` as a deck parameter and refuses it ("the deck of bench reference_ends never uses {res}"), so slow_bcs and fast_wcs are corners of their own.
+
+Each bench measures the line estimate of the reach rows, 12 times the mean stage delay of three delay_cell stages on both edges, at codes 0 and 31. Every run below was made on 2026-12-23 at commit 364a2f2, whose bias_rppd and delay_cell netlists are those of this page, and every figure is from the hand-written netlists. The line carries no tap or fine load.
+
+### The present cell
+
+    signoff sim bench/study/reference_crossings.toml reference_ends --schematic -j 3
+
+bench/study/reference_ends.sp takes about 3.5 s a point on one thread. The reference current is read from a replica of the reference diode, as in bench/bias_rppd.sp.
+
+| Point | Reference (uA) | Code 0 (ns) | Code 31 (ns) | Both rows hold |
+|---|---|---|---|---|
+| tt | 9.167 | 5.931 | 1.997 | yes |
+| slow | 10.38 | 5.968 | 2.567 | yes |
+| fast | 8.826 | 5.750 | 1.659 | yes |
+| slow_cold | 6.106 | 10.60 | 3.417 | no, code 31 |
+| fast_hot | 13.90 | 3.608 | 1.532 | no, code 0 |
+| slow_bcs | 13.46 | 4.397 | 2.160 | no, code 0 |
+| fast_wcs | 6.877 | 8.070 | 2.211 | yes |
+
+The reference current falls to 0.67 times its tt value at slow_cold and rises to 1.52 times at fast_hot, which is the wrong way at both crossings. At slow_bcs it is 1.30 times its value at slow, while the best-case MIM makes every stage faster, so code 0 falls to 4.4 ns.
+
+### The current each point needs
+
+bench/study/reference_needed.sp feeds the reference diode, the DAC and the diodes of this cell (copied unchanged into bench/study/reference_candidates.spice) from an ideal current. At each point it searches the current that gives 2.7 ns at code 31, 4 ns at code 15 and 5.2 ns at code 0. It takes about 17 s a point on one thread.
+
+    signoff sim bench/study/reference_crossings.toml reference_needed --schematic -j 3
+
+| Point | Code 31 at 2.7 ns (uA) | Code 15 at 4 ns (uA) | Code 0 at 5.2 ns (uA) | Code 15 against tt |
+|---|---|---|---|---|
+| tt | 5.531 | 5.396 | 10.80 | 1.00 |
+| slow | 8.875 | 6.812 | 12.60 | 1.26 |
+| fast | 4.425 | 4.686 | 9.908 | 0.87 |
+| slow_cold | 9.364 | 8.097 | 15.18 | 1.50 |
+| fast_hot | 4.321 | 4.251 | 8.755 | 0.79 |
+| slow_bcs | 6.670 | 5.601 | 10.59 | 1.04 |
+| fast_wcs | 5.201 | 5.434 | 11.39 | 1.01 |
+
+A reference holds both rows at a point when its current lies between the code 31 and code 0 columns. A flat trim needs a reference current that follows the code 15 column. It must rise at ss and fall at ff, and at 1.08 V it must be about 1.19 times larger at -40 °C than at 125 °C (slow_cold against slow). It should also follow the MIM, since a best-case MIM needs 0.82 times the current (slow_bcs against slow).
+
+The window at slow is narrow, 8.875 to 12.60 uA, because the DAC's range is compressed at ss and 1.08 V. slow_bcs allows at most 10.59 uA, so a reference can hold both slow and slow_bcs only if its current rises by at most 1.19 times when the rppd goes from worst to best case (sheet resistance 286 to 234 ohm). Every reference built on an rppd current V / R rises by at least the resistance ratio, 1.22, and by more where V rises with the current. The present core and both candidates below rise by 1.30 times. With this DAC, the passives crossing at ss therefore cannot be met together with the slow corner by any of them.
+
+### Candidate references
+
+bench/study/reference_candidates.spice holds two candidates. Each feeds the unchanged reference diode, DAC and diodes, and each core has a start-up like this cell's.
+
+| Candidate | Core | Resistor |
+|---|---|---|
+| bias_vgs | threshold-referenced and self-biased: sense NMOS 4/2 um with its gate on the resistor, follower NMOS 4/1 um with 2 fingers, PMOS mirror 4/1 um | two rppd bodies 0.5 by 39 um in series |
+| bias_sum | the constant-gm core of this cell and a bias_vgs core, each mirrored 1:1 into the reference diode | constant-gm bodies 0.5 by 40 um, threshold-referenced bodies 0.5 by 48 um, two each |
+
+The resistor lengths were set in scratch operating-point runs (not committed) so that the worst row at the five MOS points (tt, slow, fast, slow_cold, fast_hot) misses by about the same share at either end of the range. In those runs the constant-gm core of bias_sum carries 2.03 uA of its 9.23 uA at tt, and every start-up node sits within 40 mV of vss at every point. The start-up from a supply ramp was not simulated. The gate of the bias_vgs follower stacks two gate-source voltages and reaches 0.92 V of the 1.08 V supply at slow_cold.
+
+    signoff sim bench/study/reference_crossings.toml reference_candidate_ends --schematic -j 3
+
+bench/study/reference_candidate_ends.sp times both candidates in one transient, about 8 s a point.
+
+| Point | bias_vgs reference (uA) | bias_vgs code 0 (ns) | bias_vgs code 31 (ns) | bias_sum reference (uA) | bias_sum code 0 (ns) | bias_sum code 31 (ns) |
+|---|---|---|---|---|---|---|
+| tt | 9.401 | 5.811 | 1.970 | 9.227 | 5.900 | 1.990 |
+| slow | 8.378 | 6.983 | 2.759 | 8.519 | 6.897 | 2.742 |
+| fast | 10.14 | 5.096 | 1.518 | 9.820 | 5.240 | 1.549 |
+| slow_cold | 9.625 | 7.379 | 2.665 | 9.037 | 7.754 | 2.748 |
+| fast_hot | 8.152 | 5.516 | 1.886 | 8.899 | 5.131 | 1.810 |
+| slow_bcs | 10.87 | 5.102 | 2.253 | 11.11 | 5.025 | 2.241 |
+| fast_wcs | 7.944 | 7.110 | 2.003 | 7.731 | 7.282 | 2.040 |
+
+Neither candidate holds the margins at every point.
+
+| Candidate | Rows missed |
+|---|---|
+| bias_vgs | code 31 at slow (2.2 % over 2.7 ns), code 0 at fast (2.0 % under 5.2 ns) and at slow_bcs (1.9 % under) |
+| bias_sum | code 31 at slow (1.5 % over) and at slow_cold (1.8 % over), code 0 at fast_hot (1.3 % under) and at slow_bcs (3.4 % under) |
+
+bias_vgs holds both temperature crossings, which the present cell misses by 27 % (slow_cold, code 31) and 31 % (fast_hot, code 0), but it loses the slow and fast corners, which the present cell meets. Its current has about the temperature slope that the trim needs at 1.08 V (1.15 times from 125 °C to -40 °C at ss, against 1.19), but not the process slope. At -40 °C it gives 0.95 times as much at slow_cold as at fast, where the trim needs 1.73 times (code 15 column). The constant-gm share in bias_sum adds current at slow and takes some away at fast, at the cost of about 2 % at each crossing.
+
+The resistor's own corner enters each reference as a factor, 1.30 from worst to best case at ss in this study, against the 0.82 that the MIM's spread asks for. At the library's corners the rppd and the MIM take the same case, so at slow a worst-case rppd lowers the reference current while the worst-case MIM asks for more, and the DAC must cover both.
+
+If you build one of these, build bias_sum. It has the smallest worst miss at the five MOS points, 1.8 %, and its temperature behaviour can be set by the share of the two cores. It holds the architecture's margins only with about 6 % more DAC range at ss and 1.08 V than the present DAC gives, or about 9 % if slow_bcs is to hold as well. Both figures are estimates from the code 31 and code 0 columns of the needed-current table and the candidate's reference currents, and no DAC change was simulated here. bias_vgs is the simpler core and misses by at most 2.2 %.
+
 ## Open items
 
 - Removing start_kick changes nothing in the start-up bench. In scratch runs of the hand-written netlist with start_kick deleted, the ramped cell reached 100 % at every corner with ramps of 1 us and 100 us, and an operating point started near the zero state (nref at 0 V, pgate at vdd) converged to the operating current. In the kit's model the core's loop gain in weak inversion is about K = 4, so the zero state does not hold, and start_pct cannot show that the start-up devices work.
