@@ -14,7 +14,7 @@ Cload_a out_a 0 {load}
 Cload_b out_b 0 {load}
 
 * Time step, capped at 1 ps
-* A 10 ps cap is half an output edge, and it moved the delays by 0.4 ps against a 2 ps cap.
+* A 10 ps cap is half an output edge, and it moved the delays by up to 0.8 ps against a 2 ps cap.
 .param time_step=1p
 .tran {time_step} 3n 0 {time_step}
 

@@ -14,16 +14,18 @@ set track_offset 0.51
 set strip_inset [expr {$diffusion_enclosure + $contact / 2.0 - $strip_metal / 2.0}]
 set island_gap [expr {2 * ($shield_space - $strip_inset) + $strip_metal}]
 
-# Plan one row of islands, dummy, A B, B A, dummy, centred on zero
+# Plan one row of islands centred on zero
+# A dummy island ends each side, and each ABBA group between is two islands, A B and B A.
 # Every island gap is the same, so each A and each B gate sees one
 # gate 0.51 um away on one side and one across a gap on the other.
-proc pair_row {rail length} {
+proc pair_row {rail length fingers} {
     global island_gap
-    set islands [list \
-        [list [list $rail $rail] [list $rail]] \
-        [list [list out_a $rail out_b] {in_a in_b}] \
-        [list [list out_b $rail out_a] {in_b in_a}] \
-        [list [list $rail $rail] [list $rail]]]
+    set dummy [list [list $rail $rail] [list $rail]]
+    set islands [list $dummy]
+    for {set group 0} {$group < $fingers / 2} {incr group} {
+        lappend islands [list [list out_a $rail out_b] {in_a in_b}] [list [list out_b $rail out_a] {in_b in_a}]
+    }
+    lappend islands $dummy
 
     # Lay out each island from zero
     set plans {}
@@ -115,10 +117,14 @@ cell::generate inv_pair_cc {
     if {[llength [lsort -unique -real $widths_n]] != 1 || [llength [lsort -unique -real $widths_p]] != 1} {
         error "each row needs one finger width, dummies included"
     }
+    set fingers $fingers_nmos_a
     foreach name {nmos_a nmos_b pmos_a pmos_b} {
-        if {[set fingers_$name] != 2} {
-            error "$name: the ABBA plan places exactly one finger on each side of the centre"
+        if {[set fingers_$name] != $fingers} {
+            error "$name: every device of the pair needs the same finger count"
         }
+    }
+    if {$fingers < 2 || $fingers % 2} {
+        error "the ABBA plan needs an even finger count, the dict gives $fingers"
     }
     foreach name {dummy_n_1 dummy_n_2 dummy_p_1 dummy_p_2} {
         if {[set fingers_$name] != 1} {
@@ -134,8 +140,8 @@ cell::generate inv_pair_cc {
     }
 
     # Plan both rows on the same gate positions
-    set row_n [pair_row vss $length]
-    set row_p [pair_row vdd $length]
+    set row_n [pair_row vss $length $fingers]
+    set row_p [pair_row vdd $length $fingers]
     set row_left [dict get $row_n left]
     set row_right [dict get $row_n right]
     set bars [expr {$bar_gap + $bar_height}]
