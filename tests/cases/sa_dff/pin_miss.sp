@@ -1,0 +1,15 @@
+sa_dff picks, a sense lead 0.11 ps off its target
+Vtie tie 0 0
+Rtie tie 0 1k
+.control
+.include base.ctl
+let sense_pin[3] = -4.11
+.include ../../../bench/sa_dff_picks.ctl
+print offset_ps
+print sense_lead
+print sense_lag
+print sense_pin_lead
+print sense_pin_lag
+print clk_q_ps
+.endc
+.end
