@@ -4,7 +4,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
-PRIMITIVES := guard_ring cap_array delay_cell
+PRIMITIVES := guard_ring cap_array delay_cell inv_pair_cc bias_rppd sa_dff tap_mux
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 
 .PHONY: all layout test check-rings clean
