@@ -59,16 +59,17 @@ test ring-draw-cases "the case generator draws every case" -body {
 } -result {cut_off gap_limit gap_narrow gap_wide garbled nmos_ringed orphan other_kit pmos_p_ring pmos_ringed ring_broken ring_missing sub_device sub_ringed sub_unguarded}
 
 # Built primitives
-test ring-built-cells "the built guard_ring, cap_array and delay_cell pass" -body {
+set built {guard_ring cap_array delay_cell inv_pair_cc bias_rppd sa_dff tap_mux}
+test ring-built-cells "every built primitive passes" -body {
     puts "ringcheck tests: checking the built cells"
-    foreach cell {guard_ring cap_array delay_cell} {
+    foreach cell $built {
         if {![file exists [file join $root build mag $cell.mag]]} {
             error "no build/mag/$cell.mag: run make build/gds/$cell.gds first"
         }
     }
-    lassign [ring_check -mag [file join $root build mag] guard_ring cap_array delay_cell] code lines
+    lassign [ring_check -mag [file join $root build mag] {*}$built] code lines
     list $code [lmap line $lines {lindex [split $line ,] 0}]
-} -result {0 {{3 cells} {guard_ring: guarded} {cap_array: guarded} {delay_cell: guarded} PASS}}
+} -result {0 {{7 cells} {guard_ring: guarded} {cap_array: guarded} {delay_cell: guarded} {inv_pair_cc: guarded} {bias_rppd: guarded} {sa_dff: guarded} {tap_mux: guarded} PASS}}
 
 # Rings of the right kind
 test ring-nmos "an NMOS in its closed p+ substrate ring passes" -body {

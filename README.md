@@ -2,7 +2,7 @@
 
 beitap is a library of matched layout primitives and an on-chip period-jitter tester in IHP SG13G2 1.2 V CMOS. The tester samples the cumulative distribution of a clock's period with an eight-tap delay line and a sense-amplifier flip-flop, and a Tcl post-processing package turns the tap table into a pass, fail or no-decision verdict.
 
-This checkout holds the first primitives of the delay line: the guard ring, the switched unit-load array and the current-starved delay stage. The tester itself, the other primitives and the post-processing are not built yet, and signoff/pending lists each of them.
+This checkout holds the primitive library: the guard ring, the switched unit-load array, the current-starved delay stage, the common-centroid inverter pair, the bias block with its trim DAC, the sense-amplifier flip-flop and the tap decoder with the line input gate. The tester itself and the post-processing are not built yet, and signoff/pending lists each of them.
 
 ## Tools
 
@@ -29,7 +29,7 @@ and run the unit tests with
 
     make test
 
-The generators under layout/ read only the spec dicts in spec/primitives.tcl and write build/mag/CELL.mag and build/gds/CELL.gds. The hand-written subcircuits under netlist/ repeat the dict values, and `make test` compares the two.
+The generators under layout/ read only the spec dicts in spec/primitives.tcl and write build/mag/CELL.mag and build/gds/CELL.gds. Each one sources layout/cell.tcl, which opens and writes the cell, and layout/draw.tcl, the drawing engine of rectangles, contacted MOS rows, gate bars, tracks and via stacks. The hand-written subcircuits under netlist/ repeat the dict values, and `make test` compares the two.
 
 ## Sign-off
 
@@ -46,6 +46,8 @@ While you design, `signoff sim signoff/primitives.toml BENCH --corner slow` prin
 
 `make check-rings` runs layout/ringcheck.tcl in Magic on every cell of the Makefile's PRIMITIVES list, and `magic -dnull -noconsole -rcfile $MAGICRC layout/ringcheck.tcl CELL ...` runs it on the cells you name (`-mag DIR` reads the .mag files from another folder). The check flattens build/mag/CELL.mag, writes it as CIF and takes each piece of diffusion under poly as one MOS finger. An NMOS finger must lie inside a closed p+ substrate ring, and a PMOS finger, which sits in an n-well, inside a closed n+ n-well ring. A ring is the tap diffusion of the right implant within 0.25 um of a contact cut on it, so it is open where its diffusion is cut or where two of its cuts are more than 0.50 um apart, which is the case when one cut is missing from a side. You get one line for each cell and a last line of PASS or FAIL that names every unguarded cell, with up to two of its fingers given in um. A missing, cut-off or garbled .mag file, a missing subcell, a cell with no diffusion, a cell whose spec dict lists a device type that its layout lacks and any error in the script all fail the check.
 
+The faults check of `signoff run signoff/primitives.toml` applies tests/faults/guard_ring_removed.patch to a copy of the project, which leaves the substrate ring out of the delay_cell generator, and expects `make check-rings` to fail there with "delay_cell: unguarded".
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -53,8 +55,12 @@ While you design, `signoff sim signoff/primitives.toml BENCH --corner slow` prin
 | guard_ring | closed p+ substrate ring and n+ n-well ring with contacts | vss, vdd |
 | cap_array | cap_cmim units with NMOS bottom-plate switches to vss and end dummies | a, b, en, vss |
 | delay_cell | inverting current-starved stage with its fixed MIM load, in its rings | in, out, vbn, vbp, vdd, vss |
+| inv_pair_cc | two inverters interdigitated ABBA with end dummies | in_a, out_a, in_b, out_b, vdd, vss |
+| bias_rppd | constant-gm reference with an rppd resistor, 5-bit mirror DAC, bias diodes and 4 pF of decoupling on each bias line | trim0 to trim4, vbn, vbp, vdd, vss |
+| sa_dff | StrongARM latch and SR latch with differential D inputs | d, db, clk, q, qb, vdd, vss |
+| tap_mux | 3-to-7 thermometer decoder with switch drivers, and the line input gate with run and cal | tap0 to tap2, en0 to en6, sut, loop, run, cal, line_in, vdd, vss |
 
-One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the bench results, and the page Primitive benches at the crossings gives the runs at the crossing corners.
+One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the results of delay_cell and cap_array, the page Primitive benches at the crossings their runs at the crossing corners, and each other primitive has a bench page of its own under doc/ (Inverter pair, Bias and trim DAC, Comparator, Tap decoder and line gate).
 
 ## Folders
 
@@ -63,7 +69,7 @@ One cap_array pair (two units, two switches, one enable) on two adjacent delay_c
 | spec/ | Tcl spec dicts and the dict-to-netlist comparison |
 | layout/ | Magic Tcl generators |
 | netlist/ | hand-written ngspice subcircuits |
-| bench/ | ngspice decks with .measure |
+| bench/ | ngspice decks with .measure, the control files of their picks, and bench/study/ with decks that CI does not run |
 | signoff/ | configurations, limits and the pending list |
 | tests/ | tcltest suites, cases written by the project in tests/cases/, files taken from elsewhere in tests/fixtures/ |
 | doc/ | design review table and reports |
