@@ -67,12 +67,14 @@ The line rows are the architecture's margins for the locked trim rows (the archi
 
 ## Results
 
+The runs named build/dev/bias_rppd.toml used a configuration outside the repository that held the three corners, the benches and the rows of this page as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml bias_rppd ...` with the same options runs the same decks on the same netlists. The whole-library run `signoff run signoff/primitives.toml` at commit 1c4835b, on 2026-12-23, gave the same row figures on the extracted netlists.
+
 These figures come from
 
     make build/gds/bias_rppd.gds
     signoff run build/dev/bias_rppd.toml
 
-run on 2026-12-23 on the extracted netlists of bias_rppd and delay_cell, with the benches of this page. The private configuration holds the rows of signoff/primitives.limits.toml for this cell, and signoff run ended SIGNOFF PASS with DRC, LVS and every row met.
+run on 2026-12-23 on the extracted netlists of bias_rppd and delay_cell, with the benches of this page. That run ended SIGNOFF PASS with DRC, LVS and every row of this cell met.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|

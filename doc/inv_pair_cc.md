@@ -97,7 +97,7 @@ The skew between D and its complement moves the comparator's sampling point, whi
 
 ## Running the bench
 
-The runs of this page use a private configuration, build/dev/inv_pair_cc.toml, which holds the three corners of signoff/primitives.limits.toml, this bench and the four rows above. In the shared configuration you run
+You run the bench at the three corners with
 
     make build/gds/inv_pair_cc.gds
     signoff sim signoff/primitives.toml inv_pair_cc -j 2
@@ -105,6 +105,8 @@ The runs of this page use a private configuration, build/dev/inv_pair_cc.toml, w
 and one corner with `--corner slow`. A run of the deck takes about 1.3 s a corner on one thread on the extracted netlist (1.25 s at tt, 1.29 s at slow, 1.27 s at fast), and the 40 mismatch samples take about 51 s on one thread. The 2-finger pair took about 0.9 s a corner and 35 s for the samples.
 
 ## Results
+
+The runs named build/dev/inv_pair_cc.toml used a configuration outside the repository that held the three corners, the benches and the rows of this page as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml inv_pair_cc ...` with the same options runs the same decks on the same netlists. The whole-library run `signoff run signoff/primitives.toml` at commit 1c4835b, on 2026-12-23, gave the same row figures on the extracted netlists.
 
 These figures come from
 

@@ -47,12 +47,14 @@ The deck caps the time step at 2 ps through the parameter time_step. A 10 ps cap
 
 ## Results
 
+The runs named build/dev/sa_dff.toml used a configuration outside the repository that held the three corners, the benches and the rows of this page as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml sa_dff ...` with the same options runs the same decks on the same netlists. The whole-library run `signoff run signoff/primitives.toml` at commit 1c4835b, on 2026-12-23, gave the same row figures on the extracted netlists.
+
 These figures come from
 
     make build/gds/sa_dff.gds
     signoff run build/dev/sa_dff.toml
 
-run on 2026-12-23 on the extracted netlist of the layout, with the bench and picks file of this page. The private configuration holds the three corners and the rows of signoff/primitives.limits.toml. DRC, LVS and the guard-ring check (layout/ringcheck.tcl) pass.
+run on 2026-12-23 on the extracted netlist of the layout, with the bench and picks file of this page. DRC, LVS and the guard-ring check (layout/ringcheck.tcl) pass.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
@@ -82,7 +84,7 @@ On the hand-written netlist (`signoff sim build/dev/sa_dff.toml sa_dff --corner 
 
 You run the bench with
 
-    signoff sim build/dev/sa_dff.toml sa_dff --corner tt
+    signoff sim signoff/primitives.toml sa_dff --corner tt
 
 On one thread, signoff sim on the extracted netlist took 28.3 s at tt, 28.1 s at slow and 27.6 s at fast (three corners started at once on the shared machine, 2026-12-23).
 

@@ -94,13 +94,15 @@ The four single delays, path_diff_ps and glitch_pct are printed rows without a l
 
 ## Results
 
+The runs named build/dev/tap_mux.toml used a configuration outside the repository that held the three corners, the benches and the rows of this page as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml tap_mux ...` with the same options runs the same decks on the same netlists. The whole-library run `signoff run signoff/primitives.toml` at commit 1c4835b, on 2026-12-23, gave the same row figures on the extracted netlists.
+
 These figures come from
 
     make build/gds/tap_mux.gds
     signoff run build/dev/tap_mux.toml
     signoff sim build/dev/tap_mux.toml tap_mux --corner tt
 
-(and `--corner slow`, `--corner fast`) run on 2026-12-23 on the extracted netlists of tap_mux, cap_array and delay_cell, with a private configuration that holds the three corners, the bench and the rows of this page. DRC and LVS of tap_mux are clean in that run (61 devices and 17 ports match), and the extracted cell carries 191.5 fF of wiring capacitance.
+(and `--corner slow`, `--corner fast`) run on 2026-12-23 on the extracted netlists of tap_mux, cap_array and delay_cell. DRC and LVS of tap_mux are clean in that run (61 devices and 17 ports match), and the extracted cell carries 191.5 fF of wiring capacitance.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
@@ -124,10 +126,10 @@ On one thread ngspice takes 3.3 s at tt, 3.3 s at slow and 3.5 s at fast on the 
 
 ## Crossings
 
-The bench was run once outside CI at the two crossings of the primitive benches, on the extracted netlists at commit 8dc51b9, with
+The bench was run once outside CI at the two crossings of the primitive benches, on the extracted netlists at commit 1c4835b on 2026-12-23, with
 
-    signoff sim signoff/primitives.toml inv_pair_cc tap_mux --corner slow --at temp=-40 -j 2
-    signoff sim signoff/primitives.toml inv_pair_cc tap_mux --corner fast --at vdd=1.08 --at temp=125 -j 2
+    signoff sim signoff/primitives.toml tap_mux --corner slow --at temp=-40
+    signoff sim signoff/primitives.toml tap_mux --corner fast --at vdd=1.08 --at temp=125
 
 | Figure | Slow and cold (ss, 1.08 V, -40 °C) | Fast and hot (ff, 1.08 V, 125 °C) | Row |
 |---|---|---|---|
