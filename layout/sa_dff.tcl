@@ -90,13 +90,18 @@ proc via14 {x y} {
     square metal4 $x $y $wire
 }
 
+# Run a vertical wire between two points, its ends carried past them
+proc vertical {layer x y1 y2 width end} {
+    set half [expr {$width / 2.0}]
+    set ends [lsort -real [list $y1 $y2]]
+    rect $layer [expr {$x - $half}] [expr {[lindex $ends 0] - $end}] \
+        [expr {$x + $half}] [expr {[lindex $ends 1] + $end}]
+}
+
 # Run a vertical Metal4 wire between two via centres
 proc column4 {x y1 y2} {
     global wire
-    set half [expr {$wire / 2.0}]
-    set ends [lsort -real [list $y1 $y2]]
-    rect metal4 [expr {$x - $half}] [expr {[lindex $ends 0] - $half}] \
-        [expr {$x + $half}] [expr {[lindex $ends 1] + $half}]
+    vertical metal4 $x $y1 $y2 $wire [expr {$wire / 2.0}]
 }
 
 # Run a horizontal Metal2 wire between two via centres
@@ -111,18 +116,13 @@ proc wire2 {y x1 x2} {
 # Run a vertical Metal3 column between two via centres
 proc column {x y1 y2} {
     global column_width column_end
-    set half [expr {$column_width / 2.0}]
-    set ends [lsort -real [list $y1 $y2]]
-    rect metal3 [expr {$x - $half}] [expr {[lindex $ends 0] - $column_end}] \
-        [expr {$x + $half}] [expr {[lindex $ends 1] + $column_end}]
+    vertical metal3 $x $y1 $y2 $column_width $column_end
 }
 
 # Run a vertical Metal1 strip extension
 proc strip1 {x y1 y2} {
     global strip_metal
-    set half [expr {$strip_metal / 2.0}]
-    set ends [lsort -real [list $y1 $y2]]
-    rect metal1 [expr {$x - $half}] [lindex $ends 0] [expr {$x + $half}] [lindex $ends 1]
+    vertical metal1 $x $y1 $y2 $strip_metal 0
 }
 
 # Join a strip to a column through a Metal2 wire at height y
