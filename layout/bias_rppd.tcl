@@ -28,6 +28,8 @@ set cap_rise 2.5
 set island_drop 1.63
 set extblock_enclosure 0.18
 set extblock_boxes {}
+set trim_step 1.40
+set trim_pitch 1.0
 
 # Strips of a device with sources on both ends
 proc source_strips {fingers drain} {
@@ -524,11 +526,31 @@ cell::generate bias_rppd {
     bottom_plate_tie [expr {$left_p + 2.0}] $nwell_top_y $mim_bottom
     bottom_plate_tie [expr {$cell_urx - $rings::width / 2.0}] $psub_top_y $mim_bottom
 
-    # Label the ports
+    # Carry each trim gate to a Metal4 wire down to the cell's bottom edge
+    # The via stack sits left of the switch's source riser, since on the drain side it couples to vbp.
+    set trim_xs {}
     foreach bit {0 1 2 3 4} {
         lassign [dict get $gate_ports switch_$bit] gate_x gate_y
-        rings::port trim$bit metal1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] \
-            [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+        set trim_x [expr {$gate_x - $trim_step}]
+        runner metal1 $gate_y $trim_x $gate_x
+        via_stack $trim_x $gate_y 1 4
+        rect metal4 [expr {$trim_x - $wire / 2.0}] $cell_lly [expr {$trim_x + $wire / 2.0}] \
+            [expr {$gate_y + $via_end}]
+        lappend trim_xs $trim_x
+    }
+    set trim_xs [lsort -real $trim_xs]
+    foreach left [lrange $trim_xs 0 end-1] right [lrange $trim_xs 1 end] {
+        if {$right - $left < $trim_pitch} {
+            error "the trim wires at $left and $right um are closer than $trim_pitch um"
+        }
+    }
+
+    # Label the ports
+    foreach bit {0 1 2 3 4} {
+        lassign [dict get $gate_ports switch_$bit] gate_x
+        set trim_x [expr {$gate_x - $trim_step}]
+        rings::port trim$bit metal4 [expr {$trim_x - $wire / 2.0}] $cell_lly \
+            [expr {$trim_x + $wire / 2.0}] [expr {$cell_lly + $wire}]
     }
     rings::port vbn metal2 [expr {$vbn_x - 0.1}] [expr {$island_y - 1.0}] [expr {$vbn_x + 0.1}] [expr {$island_y - 0.8}]
     rings::port vbp metal2 [expr {$vbp_x - 0.1}] [expr {$island_y - 1.0}] [expr {$vbp_x + 0.1}] [expr {$island_y - 0.8}]

@@ -168,7 +168,12 @@ proc draw_switch {x dir w l nf} {
     return [list $sources $gate_x $gate_y]
 }
 
-cell::generate cap_array {
+# Draw cap_array unless a wrapper names another cell of the same layout
+if {![info exists array_cell]} {
+    set array_cell cap_array
+}
+
+cell::generate $array_cell {
     units microns
 
     # Read the unit, switch and row from the spec
@@ -246,10 +251,20 @@ cell::generate cap_array {
     select top cell
     set core [box values]
     select clear
-    set outer [rings::psub {*}$core vss]
-    lassign $outer ring_x0 ring_y0 ring_x1 ring_y1
     set ring_width [dict get $primitives guard_ring ring_width]
     set ring_middle [expr {$ring_width / 2.0}]
+
+    # Widen the core to a wrapper's outer width, keeping the row centred
+    if {[info exists array_width]} {
+        set half [expr {$array_width / 2.0 - [dict get $primitives guard_ring spacing] - $ring_width}]
+        lassign $core core_x0 core_y0 core_x1 core_y1
+        if {$core_x0 < -$half - 1e-6 || $core_x1 > $half + 1e-6} {
+            error "row from $core_x0 to $core_x1 um does not fit an outer width of $array_width um"
+        }
+        set core [list [expr {-$half}] $core_y0 $half $core_y1]
+    }
+    set outer [rings::psub {*}$core vss]
+    lassign $outer ring_x0 ring_y0 ring_x1 ring_y1
 
     # Run each source down to the ring
     set contact_top [expr {-$rule::via4_mim_space - $rule::via / 2.0 + $switch_w / 2.0 \

@@ -13,13 +13,15 @@ dict set primitives guard_ring {
     inner {w 6.0 h 4.0}
 }
 
+# Delay stage, as wide as cap_array so that the line's stages abut at its pitch
 dict set primitives delay_cell {
     ports {in out vbn vbp vdd vss}
+    pitch 17.60
     devices {
-        starve_p {type sg13_lv_pmos w 4.0 l 0.30 nf 8 d np g vbp s vdd b vdd}
-        input_p  {type sg13_lv_pmos w 4.0 l 0.13 nf 4 d out g in s np b vdd}
-        input_n  {type sg13_lv_nmos w 4.0 l 0.13 nf 2 d out g in s nn b vss}
-        starve_n {type sg13_lv_nmos w 4.0 l 0.30 nf 3 d nn g vbn s vss b vss}
+        starve_p {type sg13_lv_pmos w 16.0 l 0.30 nf 2 d np g vbp s vdd b vdd}
+        input_p  {type sg13_lv_pmos w 8.0  l 0.13 nf 2 d out g in s np b vdd}
+        input_n  {type sg13_lv_nmos w 8.0  l 0.13 nf 1 d out g in s nn b vss}
+        starve_n {type sg13_lv_nmos w 12.0 l 0.30 nf 1 d nn g vbn s vss b vss}
     }
     load {type cap_cmim w 7.4 l 7.4 count 1 top out bottom vss}
 }
@@ -28,6 +30,14 @@ dict set primitives cap_array {
     ports {a b en vss}
     unit {type cap_cmim w 1.40 l 1.40}
     switch {type sg13_lv_nmos w 1.0 l 0.13 nf 1}
+    units {a b}
+    dummies 2
+}
+
+dict set primitives cap_fine {
+    ports {a b en vss}
+    unit {type cap_cmim w 1.15 l 1.15}
+    switch {type sg13_lv_nmos w 1.2 l 0.13 nf 1}
     units {a b}
     dummies 2
 }

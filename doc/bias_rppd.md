@@ -36,6 +36,8 @@ The start-up devices leave the state in which the core carries no current. While
 
 The cell holds 30 MOS fingers, which Magic extracts one for one. The NMOS devices sit in one row under a shared nref gate bar, the start-up kick device at its left end with a gate contact of its own, and the switches above the DAC mirrors. All PMOS devices sit in one n-well ring above them, the core mirror and start_pull at the left and the bias diodes at the right. The two resistor bodies sit to the left of the NMOS row inside the substrate ring, and the two MIMs above the rings. The cell is 81.9 by 132.6 um (10,867 um2, from LVS).
 
+Each trim gate is brought out on a Metal4 wire of its own, so that the level above can reach it from below the cell. A Metal1 runner at the height of the gate pad (y = 0.88 um) takes the gate 1.4 um to the left, under the switch's source riser, to a via stack up to Metal4, and the wire runs straight down over the NMOS row to the cell's bottom edge. The stacks sit on the source side of the switches, since on the drain side they couple to vbp. The wires add about 0.1 fF from each DAC mirror drain to its trim wire, and the switches that are on hand that to vbp, which gains 0.3 fF at code 15. vbn is unchanged within 0.01 fF.
+
 Magic writes rppd without the EXTBlock layer (111/0). The generator therefore writes the EXTBlock boxes, the poly of each body and its heads grown by 0.18 um, into a small GDS file, reads it into Magic read-only and places it as a subcell, so that Magic copies it into the cell's GDS. The generator also writes that subcell's .mag, which the guard-ring check reads.
 
 ## Ports
@@ -47,6 +49,18 @@ Magic writes rppd without the EXTBlock layer (111/0). The generator therefore wr
 | vbp | output | gate bias of the PMOS starving devices |
 | vdd | supply | 1.2 V |
 | vss | supply | ground |
+
+The trim ports are labelled on their Metal4 wires at the bottom edge of the cell, y = -9.30 um, and each label box is 0.3 by 0.3 um, as wide as its wire. The coordinates are in the cell's own um.
+
+| Port | Metal4 wire centre x | Wire, from the bottom edge up | Label box |
+|---|---|---|---|
+| trim4 | 24.025 | 23.875 to 24.175 by -9.30 to 1.03 | 23.875 to 24.175 by -9.30 to -9.00 |
+| trim3 | 34.445 | 34.295 to 34.595 by -9.30 to 1.03 | 34.295 to 34.595 by -9.30 to -9.00 |
+| trim2 | 40.105 | 39.955 to 40.255 by -9.30 to 1.03 | 39.955 to 40.255 by -9.30 to -9.00 |
+| trim1 | 43.385 | 43.235 to 43.535 by -9.30 to 1.03 | 43.235 to 43.535 by -9.30 to -9.00 |
+| trim0 | 46.665 | 46.515 to 46.815 by -9.30 to 1.03 | 46.515 to 46.815 by -9.30 to -9.00 |
+
+vbn and vbp are labelled on their Metal2 risers at x = 49.75 um and 48.17 um, which join Metal3 runners at y = 15.46 um. vdd is labelled on the Metal1 of the n-well ring and vss on the Metal1 of the substrate ring.
 
 ## Benches
 
@@ -61,25 +75,27 @@ bench/bias_rppd.sp runs operating points, AC and noise analyses and one transien
 
 bench/bias_rppd_start.sp ramps the supply of one cell from 0 to vdd over 1 us, while a second cell sits on a steady supply. bench/bias_rppd_start.ctl prints the ramped cell's reference current 2 us after the ramp as a share of the steady cell's, and leaves 0 % when either current is missing or the steady one is not positive.
 
-The lower bound of 50 % on the least step is a DNL above -0.5 LSB. The decoupling window of 3.6 to 4.4 pF is as wide as the kit's spread of the MIM's area capacitance (0.9 to 1.1 times at the fast and slow corners), so only the part of each line's capacitance that does not follow that spread leaves margin. The MIM sizes are those of the first design. Any change of the wiring or the diodes on a line moves the margin, which is now 2.2 fF on vbn and 4.6 fF on vbp.
+The lower bound of 50 % on the least step is a DNL above -0.5 LSB. The decoupling window of 3.6 to 4.4 pF is as wide as the kit's spread of the MIM's area capacitance (0.9 to 1.1 times at the fast and slow corners), so only the part of each line's capacitance that does not follow that spread leaves margin. The MIM sizes are those of the first design. Any change of the wiring or the diodes on a line moves the margin, which is now 2.2 fF on vbn and 4.3 fF on vbp.
 
 The line rows are the architecture's margins for the locked trim rows (the architecture, Trim). The chain has no tap or fine loads, which lengthen the tester's line at every code, so code 31 gains margin in the tester and code 0 loses none. The delay-line bench measures the real line.
 
 ## Results
 
-The runs named build/dev/bias_rppd.toml used a configuration outside the repository that held the three corners, the benches and the rows of this page as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml bias_rppd ...` with the same options runs the same decks on the same netlists. The whole-library run `signoff run signoff/primitives.toml` at commit 1c4835b, on 2026-12-23, gave the same row figures on the extracted netlists.
+The runs named build/dev/bias_rppd.toml used a configuration outside the repository that held the three corners, the benches and the rows of this page as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml bias_rppd ...` with the same options runs the same decks. For the run below it also held the delay_cell layout and netlist of commit 074a823 as a cell of its own, because delay_cell was being redrawn at the time and the bias_rppd bench times delay_cell stages. The whole-library run `signoff run signoff/primitives.toml` at commit 1c4835b, on 2026-12-23, before the trim wires were drawn, gave the same row figures on the extracted netlists as the earlier private run.
 
 These figures come from
 
     make build/gds/bias_rppd.gds
     signoff run build/dev/bias_rppd.toml
 
-run on 2026-12-23 on the extracted netlists of bias_rppd and delay_cell, with the benches of this page. That run ended SIGNOFF PASS with DRC, LVS and every row of this cell met.
+run on 2026-12-23 on the extracted netlists of bias_rppd, with its trim wires, and of the delay_cell of commit 074a823, with the benches of this page. That run ended SIGNOFF PASS with DRC, LVS and every row of this cell met. A copy of that configuration with the bias_rppd layout of commit 074a823, before the trim wires, gave the earlier figures of this page, and against it only decouple_p_pf and the noise figures moved, by at most 0.05 %.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
 | line_code31_ns | 1.962 | 2.553 | 1.606 | at most 2.7 |
 | line_code0_ns | 5.783 | 5.902 | 5.523 | at least 5.2 |
+
+The two line rows above are on the delay_cell of commit 074a823. With the redrawn delay_cell of six fingers, `make` then `signoff run signoff/primitives.toml` on 2026-12-23 gave line_code31_ns 1.925, 2.519 and 1.576 ns and line_code0_ns 5.546, 5.705 and 5.312 ns at tt, slow and fast. The code 0 row at fast keeps 2.2 % above its bound, against 6.2 % before, because the new 12 um and 16 um starving fingers carry a different current per um than the 3 um and 4 um bias diodes (signoff/pending, plan:design:diode_fingers). The rest of the table did not move by the redraw.
 | step_min_pct | 88.29 | 64.23 | 88.84 | at least 50 |
 | step_n_pct | 88.29 | 64.23 | 88.84 | printed |
 | step_p_pct | 92.73 | 81.32 | 91.79 | printed |
@@ -87,7 +103,7 @@ run on 2026-12-23 on the extracted netlists of bias_rppd and delay_cell, with th
 | range_n | 3.624 | 3.310 | 3.633 | printed |
 | range_p | 4.088 | 3.912 | 4.116 | printed |
 | decouple_n_pf | 3.999 | 4.397 | 3.602 | 3.6 to 4.4 |
-| decouple_p_pf | 3.999 | 4.395 | 3.606 | 3.6 to 4.4 |
+| decouple_p_pf | 3.999 | 4.396 | 3.606 | 3.6 to 4.4 |
 | start_pct | 100.0 | 100.0 | 100.0 | 97 to 103 |
 | n_i0_ua, NMOS replica at code 0 | 198.5 | 198.3 | 218.3 | printed |
 | n_i15_ua | 466.0 | 457.9 | 510.2 | printed |
@@ -97,13 +113,13 @@ run on 2026-12-23 on the extracted netlists of bias_rppd and delay_cell, with th
 | p_i31_ua | 715.1 | 726.9 | 751.8 | printed |
 | ref_ua | 9.167 | 10.38 | 8.826 | printed |
 | n_noise_10k_nv, nV/rtHz | 505.0 | 624.1 | 415.7 | printed |
-| n_noise_1meg_nv | 79.75 | 96.28 | 66.01 | printed |
+| n_noise_1meg_nv | 79.74 | 96.28 | 66.01 | printed |
 | n_noise_100meg_nv | 2.110 | 2.070 | 2.213 | printed |
-| n_noise_uv, rms 1 kHz to 10 GHz | 235.0 | 266.1 | 208.5 | printed |
+| n_noise_uv, rms 1 kHz to 10 GHz | 235.0 | 266.1 | 208.4 | printed |
 | p_noise_10k_nv | 574.2 | 701.0 | 482.8 | printed |
-| p_noise_1meg_nv | 96.09 | 114.5 | 81.22 | printed |
-| p_noise_100meg_nv | 1.863 | 1.720 | 2.095 | printed |
-| p_noise_uv | 283.6 | 315.0 | 257.5 | printed |
+| p_noise_1meg_nv | 96.09 | 114.5 | 81.21 | printed |
+| p_noise_100meg_nv | 1.863 | 1.719 | 2.093 | printed |
+| p_noise_uv | 283.5 | 315.0 | 257.5 | printed |
 
 The reference current is 1.13 times its tt value at slow and 0.96 times at fast, against 0.77 and 1.29 times for the rppd reference fed from vdd that this cell replaces. A scratch run of that earlier cell on six hand-written delay_cell stages gave 3.89 ns at code 31 and slow and 6.73 ns at code 0 and fast. The tightest rows are now line_code31_ns at slow (5.4 % below 2.7 ns), line_code0_ns at fast (6.2 % above 5.2 ns) and range_min at slow (1.8 % above 3.25).
 
@@ -113,7 +129,7 @@ Below 1 MHz the noise is mostly the flicker noise of the diodes, the mirrors and
 
 The time step was checked by `signoff sim build/dev/bias_rppd.toml bias_rppd --corner slow --at time_step=2e-12` on the same day and the extracted netlists. It gave 2.5522 ns and 5.9018 ns against 2.5529 ns and 5.9021 ns at 10 ps.
 
-On one thread, ngspice takes 17.2 s a corner for bench/bias_rppd.sp on the extracted netlists, most of it in the transient of the two chains, and 0.44 s a corner for bench/bias_rppd_start.sp. The 2 ps repeat at slow took 41 s.
+On one thread (`ngspice -b` on the decks that the run above wrote, with OMP_NUM_THREADS=1), bench/bias_rppd.sp takes 11.7 s at tt, 12.7 s at slow and 11.0 s at fast on the extracted netlists, most of it in the transient of the two chains, and bench/bias_rppd_start.sp takes 0.37 to 0.40 s a corner. The 2 ps repeat at slow took 41 s, and repeated after the trim wires were drawn it gave the same two figures.
 
 ## Hand checks
 
@@ -255,4 +271,4 @@ If you build one of these, build bias_sum. It has the smallest worst miss at the
 
 - Removing start_kick changes nothing in the start-up bench. In scratch runs of the hand-written netlist with start_kick deleted, the ramped cell reached 100 % at every corner with ramps of 1 us and 100 us, and an operating point started near the zero state (nref at 0 V, pgate at vdd) converged to the operating current. In the kit's model the core's loop gain in weak inversion is about K = 4, so the zero state does not hold, and start_pct cannot show that the start-up devices work.
 - The coarse LSB near 5 ns exceeds the architecture's estimate at tt and fast (section Coarse LSB). The coverage row of the fine code, which is not built yet, must be checked against it.
-- The decoupling margins, 2.2 fF on vbn at fast and 4.6 fF on vbp at slow, move with any change of the wiring or the diodes on a line.
+- The decoupling margins, 2.2 fF on vbn at fast and 4.3 fF on vbp at slow, move with any change of the wiring or the diodes on a line.

@@ -2,6 +2,41 @@
 
 The delay line is built from two primitives that you can bench on their own. delay_cell is one inverting current-starved stage with its fixed 7.4 um cap_cmim load, and cap_array is one unit-load pair, two cap_cmim units whose bottom plates an NMOS switch each connects to vss. Two ngspice decks in bench/ measure them, and signoff/primitives.toml holds their rows at tt, slow and fast.
 
+## delay_cell layout
+
+delay_cell is drawn as six MOS fingers, and Magic extracts it as six MOS devices and the load. The earlier drawing had 4 um fingers and extracted to 17, and the time of every transient grows with the extracted finger count (the architecture, section CI time). The gate resistance of a 16 um finger is negligible against a 600 ps edge.
+
+| Device | W/L (um) | Fingers | Placement |
+|---|---|---|---|
+| starve_p | 32/0.30 | 2 of 16 um | vertical, np between the gates and vdd outside, gates joined above the island to vbp |
+| input_p | 16/0.13 | 2 of 8 um | vertical, beside starve_p with the tops aligned, out between the gates and np outside, gates joined above the island to in |
+| input_n | 8/0.13 | 1 of 8 um | horizontal, out below the gate and nn above, gate contacted at its left end |
+| starve_n | 12/0.30 | 1 of 12 um | horizontal above input_n, nn below the gate and vss above, gate contacted at its right end |
+| load | cap_cmim, 7.4 um square | | at the top of the cell, over the NMOS and the top of the PMOS |
+
+The PMOS islands sit in an n-well ring in the lower part of the cell and the two NMOS columns in a p+ substrate ring above it. The load's Metal5 bottom plate is tied to vss through via stacks on the top side of the substrate ring, and out reaches the TopMetal1 top plate through a TopVia1 right of the plate.
+
+The cell is 17.60 um wide, the pitch in its dict and the width of cap_array, and 24.30 um tall. It covers 428 um2, against 197 um2 for the earlier cell, because the 16 um PMOS fingers set its height. The generator refuses any layout that does not come out exactly one pitch wide about x = 0.
+
+### Abutment
+
+Two cells placed one pitch apart connect with no wiring added, since every net that crosses the cell reaches both side edges at the same height.
+
+| Net | Layer | Height in the cell (um) |
+|---|---|---|
+| in | Metal2, 0.30 um wide, from the left edge | centred at y = 19.77 |
+| out | Metal2, 0.30 um wide, to the right edge | centred at y = 19.77 |
+| vbp | Metal3 rail, 0.30 um wide, across the cell | centred at y = 17.94 |
+| vbn | Metal3 rail, 0.30 um wide, across the cell | centred at y = 22.69 |
+| vdd | Metal1 of the n-well ring, across the cell | 0.31 to 0.93 and 18.59 to 19.21 |
+| vss | Metal1 of the substrate ring, across the cell | 20.02 to 20.64 and 23.68 to 24.30 |
+
+Both rings stop 0.31 um inside the side edges and only their Metal1 runs out to the edges, so the contact rows of two abutted rings stay 0.76 um apart.
+
+The top plate is the TopMetal1 rectangle from x = -3.70 to 3.70 and y = 15.65 to 23.05. A TopMetal1 tab 1.64 um tall joins it to the TopVia1 of out and reaches x = 5.78 between y = 20.47 and 22.11. The cell holds no other TopMetal1, TopVia1, TopVia2 or TopMetal2, and no Metal5 outside x = -4.30 to 5.46, so a block can widen the plate's TopMetal1 and run straps from it to the top edge.
+
+A row of three cells at the pitch, with a three-stage netlist, passed the kit's DRC deck and LVS (15 devices and 6 ports) in a private signoff configuration on 2026-12-23, and Magic's full DRC found no error in it.
+
 ## delay_cell bench
 
 bench/delay_cell.sp drives two chains from one pulse source with 300 ps edges and a 6 ns period. Each chain starts with a shaping stage and ends with a load stage, so every measured stage sees a real edge and a real load.
@@ -11,7 +46,28 @@ bench/delay_cell.sp drives two chains from one pulse source with 300 ps edges an
 | line_full_ns | twelve stages with vbn at vdd and vbp at 0 | delay from the line input to the twelfth stage, the slower of the two edges |
 | stage_ps | five stages at a nominal bias | delay of the fourth stage, mean of its rising and falling input |
 
-The nominal bias comes from one ideal 286 uA reference current into diode-connected copies of the two starving devices, with 4 pF on each bias line. The current gives about 333 ps at tt and stays the same at every corner, so stage_ps shows how far a fixed bias moves the stage. Both figures are taken on the fifth and sixth edges, after four preconditioning edges.
+The nominal bias comes from one ideal 286 uA reference current into diode-connected devices of the two starving devices' sizes, with 4 pF on each bias line. The current stays the same at every corner, so stage_ps shows how far a fixed bias moves the stage. Both figures are taken on the fifth and sixth edges, after four preconditioning edges.
+
+The diodes are drawn with 4 um fingers, as the cell was before its redraw, and the model's current per um depends on the finger width. In a scratch DC operating point at tt, with the bench's bias and the drains at half supply, the cell's starve_n (one 12 um finger) carries 367 uA and its starve_p (two 16 um fingers) 262 uA, 1.28 and 0.92 times the reference current. The stage is therefore faster at this bias than the earlier cell (326.0 ps), and its falling output edge is faster than its rising one.
+
+### Hand check of the stage delay
+
+An edge of a stage takes about C_node (V/2) / I, where I is the current of the starving device that drives it. These values are for tt and the extracted cell.
+
+| Quantity | Value | Source |
+|---|---|---|
+| MIM of the load | 83.3 fF | 1.5 fF/um2 area and 0.04 fF/um sidewall |
+| wiring on out | 8.8 fF | extracted, every coupling of out summed |
+| next stage's input gates | 52.5 fF | 2.08 um2 of PMOS at 17.5 fF/um2 (toxo 1.97 nm) and 1.04 um2 of NMOS at 15.4 fF/um2 (toxo 2.24 nm) |
+| drain junctions on out | about 7 fF | 5.76 um2 at cjorbot near 1 fF/um2 and zero bias, with their edges |
+| C_node | about 152 fF | |
+| current of starve_n and starve_p | 367 uA and 262 uA | DC operating point of the bench's bias, drains at 0.6 V |
+| falling output, hand and bench (stage_rise) | 248 ps and 294.9 ps | |
+| rising output, hand and bench (stage_fall) | 347 ps and 330.7 ps | |
+
+The hand values take the current as constant through the edge and the gates at their full oxide capacitance, and they fall 16 % short and 5 % over. A factor of 2 in the capacitance or the current would put them 50 % or more apart, and exchanged edges would make the bench's rising output the faster one.
+
+The 2 ps repeat of the tt point, `signoff sim build/dev/delay_cell.toml delay_cell --corner tt --at time_step=2e-12` on 2026-12-23, gave 1.1086 ns for line_full_ns and 312.74 ps for stage_ps, against 1.1095 ns and 312.78 ps at the 10 ps cap.
 
 ## cap_array bench
 
@@ -39,7 +95,7 @@ You run both benches at the three corners with
 
     signoff sim signoff/primitives.toml delay_cell cap_array -j 3
 
-and one corner with `--corner slow`. Without a layout, or with `--schematic`, the benches use the hand-written netlists. The log of each run is build/signoff/primitives.sim.BENCHES/spec/BENCH/CORNER/run.log. On one thread and on the extracted netlists, delay_cell takes about 11 s and cap_array about 31 s a corner.
+and one corner with `--corner slow`. Without a layout, or with `--schematic`, the benches use the hand-written netlists. The log of each run is build/signoff/primitives.sim.BENCHES/spec/BENCH/CORNER/run.log. On one thread and on the extracted netlists with the six-finger delay_cell, ngspice takes 4.0 to 4.4 s a corner for delay_cell and 13.3 to 14.1 s for cap_array, against 17.4 s and 37.9 s at tt with the earlier cell of 17 fingers. These times are wall times of `ngspice -b` on the decks that signoff wrote, on 2026-12-23.
 
 Both decks cap the time step at 10 ps through the parameter time_step, which `--at time_step=2e-12` changes for a second simulation. A measure that finds no edge leaves a preset value that fails its row, such as 1e12 ps for a step.
 
@@ -47,25 +103,27 @@ Both decks cap the time step at 10 ps through the parameter time_step, which `--
 
 These figures come from
 
-    make
-    signoff sim signoff/primitives.toml delay_cell cap_array -j 3
+    make build/gds/delay_cell.gds build/gds/cap_array.gds build/gds/bias_rppd.gds
+    signoff run build/dev/delay_cell.toml -j 2
 
-run on 2026-12-23 on the extracted netlists of the layouts at commit edf09e4, with a 1.40 um unit and a 1.0 um switch, and the benches of this page.
+run on 2026-12-23 on the extracted netlists, with the six-finger delay_cell, a 1.40 um unit and a 1.0 um switch, and the benches of this page. build/dev/delay_cell.toml is a private configuration that holds the three corners, delay_cell, cap_array and bias_rppd, their benches and these rows as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml delay_cell cap_array -j 3` runs the same decks on the same netlists. The run ended SIGNOFF PASS, with DRC and LVS clean on the three cells.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
-| delay_cell.line_full_ns | 1.102 | 1.876 | 0.692 | at most 2.7 |
-| delay_cell.stage_ps | 326.0 | 372.2 | 299.8 | printed |
+| delay_cell.line_full_ns | 1.110 | 1.884 | 0.699 | at most 2.7 |
+| delay_cell.stage_ps | 312.8 | 363.0 | 285.7 | printed |
 | cap_array.stage_ps | 333.0 | 333.0 | 333.0 | 329.7 to 336.3 |
-| cap_array.switching_ua | 271.1 | 279.1 | 279.1 | printed |
-| cap_array.step_rise_ps | 9.940 | 10.344 | 9.295 | 7 to 13 |
-| cap_array.step_fall_ps | 9.938 | 10.335 | 9.298 | 7 to 13 |
-| cap_array.step_diff_pct | 0.015 | 0.090 | 0.032 | at most 1 |
+| cap_array.switching_ua | 231.9 | 252.1 | 233.3 | printed |
+| cap_array.step_rise_ps | 9.881 | 10.181 | 9.209 | 7 to 13 |
+| cap_array.step_fall_ps | 9.812 | 10.143 | 9.151 | 7 to 13 |
+| cap_array.step_diff_pct | 0.696 | 0.381 | 0.634 | at most 1 |
 | cap_array.ron_cu_pct | 0.701 | 1.166 | 0.502 | at most 2 |
-| cap_array.float_steady_min_v | -0.260 | -0.237 | -0.262 | at least -0.3 |
-| cap_array.float_first_min_v | -0.438 | -0.436 | -0.423 | printed |
+| cap_array.float_steady_min_v | -0.263 | -0.237 | -0.266 | at least -0.3 |
+| cap_array.float_first_min_v | -0.447 | -0.442 | -0.432 | printed |
 
-Every row holds. The step moves by 11 % between fast and slow at a fixed stage delay, and R_on C_u at slow is 1.17 %, 0.83 points below its bound. On the hand-written netlists (`--schematic`, same day and commit) the step is 11.61 ps at tt, 12.13 ps at slow and 10.82 ps at fast, and R_on C_u at slow is 1.12 %. The page Primitive benches at the crossings gives the figures at the crossing corners.
+Every row holds. The step moves by 11 % between fast and slow at a fixed stage delay, and R_on C_u at slow is 1.17 %, 0.83 points below its bound. On the hand-written netlists (`--schematic`, same day) the step is 11.25 ps at tt, 11.68 ps at slow and 10.43 ps at fast, and R_on C_u at slow is 1.12 %. The page Primitive benches at the crossings gives the figures at the crossing corners, which were run with the earlier cell.
+
+The rising and falling steps differ by up to 0.70 %, against at most 0.09 % with the earlier cell. The benches bias the line through diodes of 4 um fingers, and the cell's wider fingers carry more NMOS and less PMOS current than those diodes (see the delay_cell bench), so the two edges of a stage no longer see equal currents. A scratch copy of both decks with the diodes drawn as finger copies of the new starving devices (one 12 um NMOS finger and two 16 um PMOS fingers) gave 0.016 %, 0.088 % and 0.038 % at tt, slow and fast, switching_ua of 273.0, 279.4 and 282.5 uA, and stage_ps of 328.4, 373.9 and 303.8 ps, on the same netlists and the same day.
 
 line_full_ns is the delay of twelve stages with the starving devices driven fully on from the bias lines. It is the floor of the line, not the delay at DAC code 31 through the bias block, which is not built yet.
 
@@ -98,11 +156,11 @@ A pair adds C_u V / I_s to the line, where C_u is the unit's charge per volt wit
 | r = C_u V / I_s at 1.2 V | 10.75 ps | 9.08 ps | |
 | measured step, mean of both edges | 11.61 ps | 9.94 ps | bench at tt |
 
-The hand value is 7 % below the simulation on the hand-written netlist and 9 % below on the extracted one. It takes the current as constant through the crossing and leaves out the next stage, which sees the slower edge of a loaded node. A factor of 2 in the current or in the switched capacitance would put the two 50 % or more apart, and an off unit that still carried its whole charge would leave no step at all.
+The hand value is 7 % below the simulation on the hand-written netlist and 9 % below on the extracted one. The table's bench figures are those of the 17-finger delay_cell. With the redrawn cell of six fingers, `signoff run signoff/primitives.toml` on 2026-12-23 gave I_s 231.9 uA and a mean step of 9.85 ps at tt on the extracted netlists, so r = C_u V / I_s is 10.61 ps, 8 % above the simulation, and the check still holds within the same margin. It takes the current as constant through the crossing and leaves out the next stage, which sees the slower edge of a loaded node. A factor of 2 in the current or in the switched capacitance would put the two 50 % or more apart, and an off unit that still carried its whole charge would leave no step at all.
 
 ## Second simulation at a 2 ps step
 
-This run repeats the tt point of the cap_array bench on the extracted netlists at commit edf09e4:
+This run repeats the tt point of the cap_array bench on the extracted netlists at commit edf09e4, with the 17-finger delay_cell:
 
     signoff sim signoff/primitives.toml cap_array --corner tt --at time_step=2e-12
 
@@ -115,4 +173,122 @@ This run repeats the tt point of the cap_array bench on the extracted netlists a
 | float_steady_min_v | -0.26026 | -0.26027 |
 | float_first_min_v | -0.43847 | -0.43846 |
 
-Each edge direction is compared on its own. The steps move by at most 0.003 ps, and the rising and falling steps stay within 0.002 ps of each other at both time steps.
+Each edge direction is compared on its own. The steps move by at most 0.003 ps, and the rising and falling steps stay within 0.002 ps of each other at both time steps. With the redrawn delay_cell of six fingers, `signoff sim build/dev/delay_cell.toml cap_array --corner tt --at time_step=2e-12` on 2026-12-23 (a private configuration with the cap_array bench and rows) gave step_rise_ps 9.8838 against 9.8811 ps, step_fall_ps 9.8133 against 9.8125 ps and step_diff_pct 0.716 against 0.696 % at the 10 ps cap.
+
+## Fine unit pair
+
+cap_fine is the unit pair of the fine centring. It is drawn like cap_array, with two cap_cmim units a and b, an NMOS bottom-plate switch of its own under each unit, one en for both switches and an end dummy on each side, all inside one substrate ring. The units are 1.15 um squares and the switches are 1.2/0.13 um with one finger. layout/cap_fine.tcl names the cell and its outer width and then runs the cap_array generator, so both cells share every drawing rule.
+
+The block stacks cap_array and cap_fine cells in the same columns with their rings abutting and joins every a, and every b, of a column with one 1.64 um TopMetal1 strap. cap_fine is therefore exactly as wide as cap_array, and its ports sit at the same x. Only its height differs. Its bounding box is -8.80 to 8.80 um in x and -3.23 to 2.87 um in y, against -3.13 to 3.12 um for cap_array.
+
+| Port | Layer | Centre x (um) | Centre y (um) |
+|---|---|---|---|
+| a | TopMetal1, the unit's top plate | -1.64 | 0.575 |
+| b | TopMetal1, the unit's top plate | 1.64 | 0.575 |
+| en | Metal2 across the bottom ring | 0 | -2.92 |
+| vss | Metal1 on the left ring | -8.49 | -0.18 |
+
+The kit's cap_cmim has a 1.14 um minimum side, but a 1.14 um square fails MIM.f, the minimum area of 1.30 um2 per device. A 1.145 um square would pass, but its edges cannot be centred on the unit's x on the 5 nm grid, so the unit is 1.15 um.
+
+### Switch size
+
+An off unit's top plate sees C_mim in series with the capacitance of its floating bottom plate, which is mostly the switch's drain junction, its gate-drain overlap and the plate's wiring. The switched capacitance of a unit is C_mim^2 / (C_mim + C_p). The fine unit keeps almost the tap unit's plate wiring with a smaller C_mim, so the plate takes a larger share of its charge, and a wider switch lowers the ratio further. The switch width therefore sets the fine LSB. These figures come from `signoff sim build/dev/cap_fine.toml cap_fine -j 2` on the extracted netlists on 2026-12-23, each run with the switch width changed in the dict and the netlist and the cell rebuilt in a scratch copy of the tree, with the delay_cell layout of that morning, before its redraw.
+
+| Switch W (um) | Ratio, least to greatest over tt, slow and fast | Ratio at tt, hand-written netlists |
+|---|---|---|
+| 0.5 | 0.714 to 0.724 | 0.727 |
+| 1.0 | 0.628 to 0.630 | 0.618 |
+| 1.2 | 0.598 to 0.600 | 0.582 |
+| 1.3 | 0.584 to 0.586 | 0.566 |
+| 1.5 | 0.556 to 0.560 | 0.535 |
+| 2.0 | 0.498 to 0.503 | 0.472 |
+
+The 1.0 um switch of cap_array would put the fine LSB at 0.63 r, near the top of the 0.55 r to 0.65 r window, where the carry from fine code 31 to 32 tolerates the least error in the 32-pair bit. The 1.2 um switch places it in the middle, and the ratio moves by less than 0.004 between the three corners. Because the ratio follows the plate capacitance this closely, any change to the plate's wiring, such as switches shared between units, changes the fine LSB too.
+
+### Bench
+
+bench/cap_fine.sp is built like the cap_array bench, with the same trim search of the reference current to a 333 ps stage, the same bias and the same lines of a shaping stage, six stages and a load stage. Three lines each carry one cap_array pair and one cap_fine pair on nodes 2 and 3. On the first line both pairs are off, on the second only the fine pair is on, and on the third only the tap pair is on. One transient thus gives the fine step and the tap step r under the same bias, as differences of arrival times at node 6 against the first line. The trim search runs on the first line. A fourth cap_fine with en at vdd is driven at 1 GHz for R_on C_u, as in the cap_array bench.
+
+bench/cap_fine_picks.ctl takes a step only when its measure holds one real value between 0 and 100 ps, and it prints the ratios and the symmetry only when all four steps are valid. Otherwise every step figure keeps a failing preset (1e12 ps, 100 %, a ratio of 0 for the least and 1e6 for the greatest). The plate figures keep -9 V unless all four plate measures hold one real value. tests/cap_fine.test runs the picks on the decks in tests/cases/cap_fine/.
+
+| Figure | Measured |
+|---|---|
+| stage_ps | trimmed stage delay, mean of both edges, on the line with both pairs off |
+| step_rise_ps, step_fall_ps | step of the fine pair, en on against en off, for a rising and a falling line input, after four preconditioning edges |
+| tap_rise_ps, tap_fall_ps | the same step for the cap_array pair |
+| ratio_rise, ratio_fall | fine step over tap step for each edge |
+| ratio_min, ratio_max | the lesser and the greater of the two ratios |
+| step_diff_pct | \|rise - fall\| / mean of the two fine steps |
+| ron_cu_pct | R_on C_u of a fine unit with its switch on, as a percentage of 330 ps |
+| float_steady_min_v | lowest voltage of either floating bottom plate of the off fine pair, on the fifth and sixth edges |
+| float_first_min_v | the same on the first edge after the operating point |
+
+### Results
+
+These figures come from
+
+    make build/gds/cap_fine.gds build/gds/cap_array.gds
+    signoff run build/dev/cap_fine.toml -j 2
+
+run on 2026-12-23 on the extracted netlists, with the redrawn delay_cell of that day (6 extracted fingers). build/dev/cap_fine.toml holds the three corners, the cells cap_fine, cap_array and delay_cell, this bench and the rows under "Fine unit pair" in signoff/primitives.limits.toml. DRC and LVS were clean on all three cells.
+
+| Figure | tt | slow | fast | Row |
+|---|---|---|---|---|
+| cap_fine.stage_ps | 333.0 | 333.0 | 333.0 | 329.7 to 336.3 |
+| cap_fine.tap_rise_ps | 9.836 | 10.156 | 9.155 | printed |
+| cap_fine.tap_fall_ps | 9.760 | 10.111 | 9.091 | printed |
+| cap_fine.step_rise_ps | 5.891 | 6.086 | 5.462 | printed |
+| cap_fine.step_fall_ps | 5.848 | 6.068 | 5.441 | printed |
+| cap_fine.ratio_rise | 0.5989 | 0.5993 | 0.5967 | printed |
+| cap_fine.ratio_fall | 0.5992 | 0.6001 | 0.5985 | printed |
+| cap_fine.ratio_min | 0.5989 | 0.5993 | 0.5967 | at least 0.55 |
+| cap_fine.ratio_max | 0.5992 | 0.6001 | 0.5985 | at most 0.65 |
+| cap_fine.step_diff_pct | 0.720 | 0.303 | 0.396 | at most 1 |
+| cap_fine.ron_cu_pct | 0.402 | 0.664 | 0.290 | at most 2 |
+| cap_fine.float_steady_min_v | -0.249 | -0.221 | -0.254 | at least -0.3 |
+| cap_fine.float_first_min_v | -0.414 | -0.402 | -0.403 | printed |
+
+Every row holds. The fine LSB is 0.597 r to 0.600 r at the three corners. The rising and falling fine steps differ by 0.72 % at tt because the line itself does, and the tap pair in the same deck shows 0.78 %. On the hand-written netlists (`--schematic`, same day) the ratio is 0.578 to 0.586.
+
+### Hand check of the ratio
+
+The fine step is the tap step times the ratio of the two units' switched capacitances, C_top^2 / (C_top + C_p) for each unit, where C_top is the unit with its top plate's wiring to its own bottom plate and C_p is the bottom plate's capacitance. The tap unit's column repeats the cap_array hand check with the wiring of the current cap_array extraction.
+
+| Quantity | cap_fine | cap_array | Source |
+|---|---|---|---|
+| cap_cmim | 2.168 fF | 3.164 fF | 1.5 fF/um2 area and 0.04 fF/um sidewall |
+| top plate to own bottom plate | 0.144 fF | 0.143 fF | extracted wiring |
+| switch drain junction at 0 V | 0.512 fF | 0.430 fF | cjorbot, cjorsti and cjorgat over 0.408 um2, 3.08 um and 1.2 um for cap_fine |
+| switch gate-drain overlap | 0.377 fF | 0.315 fF | lov of 20.4 nm after layout, toxovo 2.24 nm |
+| bottom plate to vss and en | 0.762 fF | 0.816 fF | extracted wiring |
+| bottom plate to the other bottom plate, counted twice | 0.337 fF | 0.465 fF | extracted wiring |
+| switched capacitance C_u | 1.243 fF | 2.051 fF | |
+
+The hand ratio is 1.243 / 2.051 = 0.606 against 0.599 measured at tt, and the hand fine step is 0.606 times the measured tap step of 9.798 ps (mean of both edges), 5.94 ps against the measured 5.87 ps, 1.2 % apart. On the hand-written netlists C_p holds only the junction and an overlap of 0.544 fF (lov of 29.4 nm), and the hand ratio is 1.458 / 2.474 = 0.589 against 0.583 measured at tt. Doubling the fine unit's cap_cmim would raise the hand ratio to 1.5, and halving it would drop it to 0.23, so a factor of 2 in either unit stands out at once. An off unit that kept its whole charge would leave no step.
+
+R_on C_u scales from the cap_array bench's 0.701 % at tt (extracted, commit edf09e4) with C_top and the inverse of the switch width, 0.701 % × (2.312 / 3.307) × (1.0 / 1.2) = 0.408 %, against 0.402 % measured.
+
+### Second simulation at a 2 ps step
+
+This run repeats the tt point on the extracted netlists on the same day:
+
+    signoff sim build/dev/cap_fine.toml cap_fine --corner tt -j 1 --at time_step=2e-12
+
+| Figure | 10 ps step | 2 ps step |
+|---|---|---|
+| stage_ps | 333.0 | 333.0 |
+| tap_rise_ps | 9.8360 | 9.8393 |
+| tap_fall_ps | 9.7601 | 9.7612 |
+| step_rise_ps | 5.8907 | 5.8872 |
+| step_fall_ps | 5.8484 | 5.8498 |
+| ratio_rise | 0.59889 | 0.59834 |
+| ratio_fall | 0.59922 | 0.59929 |
+| step_diff_pct | 0.720 | 0.639 |
+| float_steady_min_v | -0.24887 | -0.24887 |
+| float_first_min_v | -0.41375 | -0.41375 |
+
+The steps move by at most 0.0035 ps and the ratios by at most 0.0006. step_diff_pct moves by 0.08 points because it divides a 0.04 ps difference.
+
+### Bench time
+
+On one thread, `signoff sim build/dev/cap_fine.toml cap_fine --corner CORNER -j 1` takes 21.1 s at tt, 21.3 s at slow and 20.0 s at fast of wall time on the extracted netlists with the delay_cell of 6 extracted fingers, including signoff's own setup. The deck runs four transients of 19 ns, three for the trim search and one for the figures, on 24 stages.
