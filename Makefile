@@ -4,8 +4,9 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
-PRIMITIVES := guard_ring cap_array delay_cell inv_pair_cc bias_rppd sa_dff tap_mux
-GDS := $(PRIMITIVES:%=build/gds/%.gds)
+PRIMITIVES := guard_ring cap_array cap_fine delay_cell inv_pair_cc bias_rppd sa_dff tap_mux
+BLOCKS := delay_line
+GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all layout test check-rings clean
 
@@ -20,11 +21,16 @@ build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/draw.tcl layout/rings.tcl s
 	$(MAGIC) layout/$*.tcl > build/log/$*.magic.log 2>&1 < /dev/null || { tail -n 30 build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -n 30 build/log/$*.magic.log; exit 1; }
 
+build/gds/cap_fine.gds: layout/cap_array.tcl
+
+# Blocks place the built primitives as subcells
+build/gds/delay_line.gds: spec/tester.tcl $(PRIMITIVES:%=build/gds/%.gds)
+
 # Guard-ring check on every primitive, which fails unless the script ends with its PASS line
 check-rings: layout layout/ringcheck.tcl
 	@mkdir -p build/log
-	@echo "ringcheck: $(PRIMITIVES)"
-	@$(MAGIC) layout/ringcheck.tcl $(PRIMITIVES) > build/log/ringcheck.log 2>&1 < /dev/null; \
+	@echo "ringcheck: $(PRIMITIVES) $(BLOCKS)"
+	@$(MAGIC) layout/ringcheck.tcl $(PRIMITIVES) $(BLOCKS) > build/log/ringcheck.log 2>&1 < /dev/null; \
 	status=$$?; \
 	grep '^ringcheck: ' build/log/ringcheck.log; \
 	if [ $$status -ne 0 ] || ! tail -n 1 build/log/ringcheck.log | grep -q '^ringcheck: PASS'; then \

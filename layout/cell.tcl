@@ -19,7 +19,14 @@ proc cell::generate {name body} {
             source spec/primitives.tcl
             source layout/rings.tcl
         }
-        set spec [dict get $primitives $name]
+
+        # Take a block's dict where no primitive has the name
+        if {[dict exists $primitives $name]} {
+            set spec [dict get $primitives $name]
+        } else {
+            uplevel #0 {source spec/tester.tcl}
+            set spec [dict get $::blocks $name]
+        }
 
         # Work in the Magic folder, since a path given to save becomes the cell name
         cd build/mag

@@ -59,7 +59,7 @@ test ring-draw-cases "the case generator draws every case" -body {
 } -result {cut_off gap_limit gap_narrow gap_wide garbled nmos_ringed orphan other_kit pmos_p_ring pmos_ringed ring_broken ring_missing sub_device sub_ringed sub_unguarded}
 
 # Built primitives
-set built {guard_ring cap_array delay_cell inv_pair_cc bias_rppd sa_dff tap_mux}
+set built {guard_ring cap_array cap_fine delay_cell inv_pair_cc bias_rppd sa_dff tap_mux delay_line}
 test ring-built-cells "every built primitive passes" -body {
     puts "ringcheck tests: checking the built cells"
     foreach cell $built {
@@ -69,7 +69,7 @@ test ring-built-cells "every built primitive passes" -body {
     }
     lassign [ring_check -mag [file join $root build mag] {*}$built] code lines
     list $code [lmap line $lines {lindex [split $line ,] 0}]
-} -result {0 {{7 cells} {guard_ring: guarded} {cap_array: guarded} {delay_cell: guarded} {inv_pair_cc: guarded} {bias_rppd: guarded} {sa_dff: guarded} {tap_mux: guarded} PASS}}
+} -result {0 {{9 cells} {guard_ring: guarded} {cap_array: guarded} {cap_fine: guarded} {delay_cell: guarded} {inv_pair_cc: guarded} {bias_rppd: guarded} {sa_dff: guarded} {tap_mux: guarded} {delay_line: guarded} PASS}}
 
 # Rings of the right kind
 test ring-nmos "an NMOS in its closed p+ substrate ring passes" -body {

@@ -1,0 +1,14 @@
+trim edge judge, no d3 vector
+
+Rplace place 0 1k
+
+.control
+let half = 0.6
+let d4_found = 3.0e-9
+let line_start = 0
+let edge_period = 5e-9
+.include ../../../bench/trim_edges.ctl
+print edge_d3 edge_d4 edge_d0 edge_retry
+.endc
+
+.end

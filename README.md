@@ -2,7 +2,7 @@
 
 beitap is a library of matched layout primitives and an on-chip period-jitter tester in IHP SG13G2 1.2 V CMOS. The tester samples the cumulative distribution of a clock's period with an eight-tap delay line and a sense-amplifier flip-flop, and a Tcl post-processing package turns the tap table into a pass, fail or no-decision verdict.
 
-This checkout holds the primitive library: the guard ring, the switched unit-load array, the current-starved delay stage, the common-centroid inverter pair, the bias block with its trim DAC, the sense-amplifier flip-flop and the tap decoder with the line input gate. The tester itself and the post-processing are not built yet, and signoff/pending lists each of them.
+This checkout holds the primitive library (the guard ring, the switched unit-load arrays for tap and fine steps, the current-starved delay stage, the common-centroid inverter pair, the bias block with its trim DAC, the sense-amplifier flip-flop and the tap decoder with the line input gate) and the tester's delay line, delay_line, laid out whole from them. The comparator inside the block, the tester's other benches and the post-processing are not built yet, and signoff/pending lists each of them.
 
 ## Tools
 
@@ -29,7 +29,7 @@ and run the unit tests with
 
     make test
 
-The generators under layout/ read only the spec dicts in spec/primitives.tcl and write build/mag/CELL.mag and build/gds/CELL.gds. Each one sources layout/cell.tcl, which opens and writes the cell, and layout/draw.tcl, the drawing engine of rectangles, contacted MOS rows, gate bars, tracks and via stacks. The hand-written subcircuits under netlist/ repeat the dict values, and `make test` compares the two.
+The generators under layout/ read only the spec dicts in spec/primitives.tcl (and, for the delay line, spec/tester.tcl and the built primitives) and write build/mag/CELL.mag and build/gds/CELL.gds. Each one sources layout/cell.tcl, which opens and writes the cell, and layout/draw.tcl, the drawing engine of rectangles, contacted MOS rows, gate bars, tracks and via stacks. The hand-written subcircuits under netlist/ repeat the dict values, and `make test` compares the two.
 
 ## Sign-off
 
@@ -44,7 +44,7 @@ While you design, `signoff sim signoff/primitives.toml BENCH --corner slow` prin
 
 ## Guard-ring check
 
-`make check-rings` runs layout/ringcheck.tcl in Magic on every cell of the Makefile's PRIMITIVES list, and `magic -dnull -noconsole -rcfile $MAGICRC layout/ringcheck.tcl CELL ...` runs it on the cells you name (`-mag DIR` reads the .mag files from another folder). The check flattens build/mag/CELL.mag, writes it as CIF and takes each piece of diffusion under poly as one MOS finger. An NMOS finger must lie inside a closed p+ substrate ring, and a PMOS finger, which sits in an n-well, inside a closed n+ n-well ring. A ring is the tap diffusion of the right implant within 0.25 um of a contact cut on it, so it is open where its diffusion is cut or where two of its cuts are more than 0.50 um apart, which is the case when one cut is missing from a side. You get one line for each cell and a last line of PASS or FAIL that names every unguarded cell, with up to two of its fingers given in um. A missing, cut-off or garbled .mag file, a missing subcell, a cell with no diffusion, a cell whose spec dict lists a device type that its layout lacks and any error in the script all fail the check.
+`make check-rings` runs layout/ringcheck.tcl in Magic on every cell of the Makefile's PRIMITIVES and BLOCKS lists, and `magic -dnull -noconsole -rcfile $MAGICRC layout/ringcheck.tcl CELL ...` runs it on the cells you name (`-mag DIR` reads the .mag files from another folder). The check flattens build/mag/CELL.mag, writes it as CIF and takes each piece of diffusion under poly as one MOS finger. An NMOS finger must lie inside a closed p+ substrate ring, and a PMOS finger, which sits in an n-well, inside a closed n+ n-well ring. A ring is the tap diffusion of the right implant within 0.25 um of a contact cut on it, so it is open where its diffusion is cut or where two of its cuts are more than 0.50 um apart, which is the case when one cut is missing from a side. You get one line for each cell and a last line of PASS or FAIL that names every unguarded cell, with up to two of its fingers given in um. A missing, cut-off or garbled .mag file, a missing subcell, a cell with no diffusion, a cell whose spec dict lists a device type that its layout lacks and any error in the script all fail the check.
 
 The faults check of `signoff run signoff/primitives.toml` applies tests/faults/guard_ring_removed.patch to a copy of the project, which leaves the substrate ring out of the delay_cell generator, and expects `make check-rings` to fail there with "delay_cell: unguarded".
 
@@ -59,8 +59,10 @@ The faults check of `signoff run signoff/primitives.toml` applies tests/faults/g
 | bias_rppd | constant-gm reference with an rppd resistor, 5-bit mirror DAC, bias diodes and 4 pF of decoupling on each bias line | trim0 to trim4, vbn, vbp, vdd, vss |
 | sa_dff | StrongARM latch and SR latch with differential D inputs | d, db, clk, q, qb, vdd, vss |
 | tap_mux | 3-to-7 thermometer decoder with switch drivers, and the line input gate with run and cal | tap0 to tap2, en0 to en6, sut, loop, run, cal, line_in, vdd, vss |
+| cap_fine | the fine unit pair: cap_array with a 1.15 um unit and a 1.2 um switch, about 0.6 of a tap pair's step | a, b, en, vss |
+| delay_line | the tester's line: line input gate, 12 stages, 7 tap pairs, 63 fine pairs, bias and trim DAC, CLK buffer and cal inverter | sut, run, cal, tap0 to tap2, trim0 to trim4, fine0 to fine5, line, osc, vdd, vss |
 
-One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the results of delay_cell and cap_array, the page Primitive benches at the crossings their runs at the crossing corners, and each other primitive has a bench page of its own under doc/ (Inverter pair, Bias and trim DAC, Comparator, Tap decoder and line gate).
+One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the results of delay_cell and cap_array, the page Primitive benches at the crossings their runs at the crossing corners, and each other primitive has a bench page of its own under doc/ (Inverter pair, Bias and trim DAC, Comparator, Tap decoder and line gate). The page Delay line describes the block, its layout and its trim bench. The block's dict is in spec/tester.tcl, and tests/blockcheck.test compares it with netlist/delay_line.spice.
 
 ## Folders
 
