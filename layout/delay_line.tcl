@@ -251,7 +251,6 @@ cell::generate delay_line {
 
     # Place the rows upward, each row on the one below
     set y $array_bottom
-    set row_index 0
     set fine_lines [dict create]
     set mixed_stubs {}
     set tap_stubs {}
@@ -288,11 +287,11 @@ cell::generate delay_line {
             }
         }
         set y [expr {$y + $y1 - $y0}]
-        incr row_index
     }
     set array_top $y
-    set array_left [expr {[lindex [lsort -real [lmap pair $pairs {set column($pair)}]] 0] - $half_pitch}]
-    set array_right [expr {[lindex [lsort -real [lmap pair $pairs {set column($pair)}]] end] + $half_pitch}]
+    set columns [lsort -real [lmap pair $pairs {set column($pair)}]]
+    set array_left [expr {[lindex $columns 0] - $half_pitch}]
+    set array_right [expr {[lindex $columns end] + $half_pitch}]
     puts "$cell: [llength $rows] rows of unit pairs from $array_bottom to $array_top um"
 
     # Join each node's straps through its load plate

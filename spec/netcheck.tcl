@@ -493,6 +493,29 @@ proc netcheck::node_pair {pair last} {
     return ""
 }
 
+# Check node pairs inside the line and named once, pair k on k + 1 and k + 2 where placed
+proc netcheck::pair_problems {name what doubled pairs last placed} {
+    set problems {}
+    set seen [dict create]
+    set index 0
+    foreach pair $pairs {
+        set problem [netcheck::node_pair $pair $last]
+        set home [list [expr {$index + 1}] [expr {$index + 2}]]
+        if {$problem ne ""} {
+            lappend problems "$name: $what $index on {$pair} $problem"
+        } elseif {$placed && $pair ne $home} {
+            lappend problems "$name: $what $index is on nodes {$pair}, it belongs on nodes {$home}"
+        }
+        if {[dict exists $seen $pair]} {
+            lappend problems "$name: ${what}s [dict get $seen $pair] and $index $doubled {$pair}"
+        } else {
+            dict set seen $pair $index
+        }
+        incr index
+    }
+    return $problems
+}
+
 # Count unit pairs on each fine node pair
 proc netcheck::loads {spread bits size} {
     set counts [lrepeat $size 0]
@@ -545,39 +568,11 @@ proc netcheck::block_rules {name block primitives} {
         [netcheck::cell_ports $name $primitives $mux_cell] $mux_cell]
 
     # Tap pair k on nodes k + 1 and k + 2, never stacked
-    set seen [dict create]
-    set index 0
-    foreach pair $tap_pairs {
-        set problem [netcheck::node_pair $pair $last]
-        if {$problem ne ""} {
-            lappend problems "$name: tap pair $index on {$pair} $problem"
-        } elseif {$pair ne [list [expr {$index + 1}] [expr {$index + 2}]]} {
-            lappend problems "$name: tap pair $index is on nodes {$pair}, it belongs on nodes {[expr {$index + 1}] [expr {$index + 2}]}"
-        }
-        if {[dict exists $seen $pair]} {
-            lappend problems "$name: tap pairs [dict get $seen $pair] and $index are stacked on nodes {$pair}"
-        } else {
-            dict set seen $pair $index
-        }
-        incr index
-    }
+    lappend problems {*}[netcheck::pair_problems $name "tap pair" "are stacked on nodes" $tap_pairs $last 1]
 
     # Fine node pairs inside the line, each once
     set fine_pairs [netcheck::entry $name $block fine pairs]
-    set seen [dict create]
-    set index 0
-    foreach pair $fine_pairs {
-        set problem [netcheck::node_pair $pair $last]
-        if {$problem ne ""} {
-            lappend problems "$name: fine node pair $index on {$pair} $problem"
-        }
-        if {[dict exists $seen $pair]} {
-            lappend problems "$name: fine node pairs [dict get $seen $pair] and $index are both nodes {$pair}"
-        } else {
-            dict set seen $pair $index
-        }
-        incr index
-    }
+    lappend problems {*}[netcheck::pair_problems $name "fine node pair" "are both nodes" $fine_pairs $last 0]
 
     # Fine bits against the ports
     set fine_bits [netcheck::count $name $block fine bits]
