@@ -4,7 +4,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
-PRIMITIVES := guard_ring cap_array cap_fine delay_cell inv_pair_cc bias_rppd sa_dff tap_mux
+PRIMITIVES := guard_ring cap_array cap_fine cap_fine2 cap_fine4 delay_cell inv_pair_cc bias_rppd sa_dff tap_mux
 BLOCKS := delay_line
 GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
@@ -21,7 +21,7 @@ build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/draw.tcl layout/rings.tcl s
 	$(MAGIC) layout/$*.tcl > build/log/$*.magic.log 2>&1 < /dev/null || { tail -n 30 build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -n 30 build/log/$*.magic.log; exit 1; }
 
-build/gds/cap_fine.gds: layout/cap_array.tcl
+build/gds/cap_fine.gds build/gds/cap_fine2.gds build/gds/cap_fine4.gds: layout/cap_array.tcl
 
 # Blocks place the built primitives as subcells
 build/gds/delay_line.gds: spec/tester.tcl $(PRIMITIVES:%=build/gds/%.gds)

@@ -48,6 +48,17 @@ xslow_2 slow1 slow2 vbn_0 vbp_0 vdd 0 delay_cell
 xslow_3 slow2 slow3 vbn_0 vbp_0 vdd 0 delay_cell
 xslow_4 slow3 slow4 vbn_0 vbp_0 vdd 0 delay_cell
 
+* Columns of the block on both lines
+xfast_column_0 fast0 fast1 0 column_load
+xfast_column_1 fast1 fast2 0 column_load
+xfast_column_2 fast2 fast3 0 column_load
+xfast_column_3 fast3 fast4 0 column_load
+xslow_column_0 slow0 slow1 0 column_load
+xslow_column_1 slow1 slow2 0 column_load
+xslow_column_2 slow2 slow3 0 column_load
+xslow_column_3 slow3 slow4 0 column_load
+.include column_load.sp
+
 * Time step, at most 10 ps for picosecond figures
 .param time_step=10p
 .tran {time_step} 20n 0 {time_step}

@@ -28,6 +28,14 @@ xon_6 on5 on6 vbn vbp vdd 0 delay_cell
 xon_7 on6 on7 vbn vbp vdd 0 delay_cell
 xon_pair on2 on3 en_on 0 cap_array
 
+* Columns of the block on the on line
+xon_column_0 on0 on1 0 column_load
+xon_column_1 on1 on2 0 column_load
+xon_column_2 on2 on3 0 column_load
+xon_column_3 on3 on4 0 column_load
+xon_column_4 on4 on5 0 column_load
+xon_column_5 on5 on6 0 column_load
+
 * Line with the pair switched off
 xoff_0 in off0 vbn vbp vdd 0 delay_cell
 xoff_1 off0 off1 vbn vbp vdd 0 delay_cell
@@ -38,6 +46,15 @@ xoff_5 off4 off5 vbn vbp vdd 0 delay_cell
 xoff_6 off5 off6 vbn vbp vdd 0 delay_cell
 xoff_7 off6 off7 vbn vbp vdd 0 delay_cell
 xoff_pair off2 off3 0 0 cap_array
+
+* Columns of the block on the off line
+xoff_column_0 off0 off1 0 column_load
+xoff_column_1 off1 off2 0 column_load
+xoff_column_2 off2 off3 0 column_load
+xoff_column_3 off3 off4 0 column_load
+xoff_column_4 off4 off5 0 column_load
+xoff_column_5 off5 off6 0 column_load
+.include column_load.sp
 
 * AC drive of a unit switched on
 Vport port 0 dc 0 ac 1

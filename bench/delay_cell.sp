@@ -1,7 +1,7 @@
 delay_cell line and stage delay
 
 * Stage current, fixed at every corner, set for about 333 ps at tt
-.param iref=286u
+.param iref=172u
 
 * Supply and input
 Vdd vdd 0 {vdd}

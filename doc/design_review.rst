@@ -16,7 +16,7 @@ The design review of the tester found its first cases in the plan before design 
      - A 40-stage line with two thirds of each node in MIM is at least 5.2 ns at slow (ss, 1.08 V, 125 °C), so d0 can never reach 3 ns, nor 4 ns at slow.
      - high
      - Twelve stages of about 330 ps with the same switched capacitance. Trim code 31 must reach 2.7 ns or less at slow.
-     - The row delay_cell.line_full_ns (twelve fully-on stages, at most 2.7 ns at every corner) in signoff/primitives.limits.toml, and the tester's trim_low row and its own trim_low_margin row (code 31 at most 2.7 ns at slow) in the trim bench on the extracted delay_line. Both miss at slow (3.335 ns), and signoff/pending lists them with the remedy.
+     - The row delay_cell.line_full_ns (twelve fully-on stages, at most 2.7 ns at every corner) in signoff/primitives.limits.toml, and the tester's trim_low row and its own trim_low_margin row (code 31 at most 2.7 ns at slow) in the trim bench on the extracted delay_line. With the 7.4 um stage load both missed at slow (3.335 ns). With the 5.4 um load, sized with the block's loads counted (Delay line, Stage load), code 31 is 2.623 ns at slow and both rows hold.
    * - 2
      - Raising cal while the line holds an SUT period puts a third edge in the loop, which then runs at a third of its period and makes a 2 J_spec clock pass.
      - high
@@ -66,12 +66,12 @@ The design review of the tester found its first cases in the plan before design 
      - With a 2.8 to 1 DAC range, code 0 reaches only about 4.5 ns at fast, and both ends of the trim range meet 3 and 5 ns with no margin.
      - high
      - Code 31 at most 2.7 ns at slow and code 0 at least 5.2 ns at fast, so the DAC range I(31) / I(0) is at least 3.25.
-     - The bias_rppd rows dac_range (at least 3.25 at every corner), line_code31 (twelve delay_cell stages biased at code 31 at most 2.7 ns) and line_code0 (at code 0 at least 5.2 ns), at tt, slow and fast on the extracted netlists. Run once at the crossings, line_code31 is 3.40 ns at ss, 1.08 V, -40 °C and line_code0 3.50 ns at ff, 1.08 V, 125 °C, and signoff/pending lists both. On the extracted delay_line the trim bench holds trim_high and trim_high_margin (code 0 at least 6.90 ns at every corner) and misses trim_low at slow, which signoff/pending lists.
+     - The bias_rppd rows dac_range (at least 3.25 at every corner), line_code31 (twelve delay_cell stages biased at code 31 at most 2.7 ns) and line_code0 (at code 0 at least 5.2 ns), at tt, slow and fast on the extracted netlists. Run once at the crossings, line_code31 is 3.40 ns at ss, 1.08 V, -40 °C and line_code0 3.50 ns at ff, 1.08 V, 125 °C, and signoff/pending lists both. On the extracted delay_line with the 5.4 um stage load the trim bench holds trim_low, trim_high and both margin rows at tt, slow and fast: code 31 is at most 2.623 ns (at slow) and code 0 at least 5.467 ns (at fast). The line estimates of line_code31 and line_code0 carry the load of the line's columns (bench/column_load.sp).
    * - 12
      - Fine units stacked on one node pair make each bit worth more than its weight, so the fine code skips ranges of d0 and the centring misses by up to 2 r.
      - high
      - A fine LSB of about 0.55 r to 0.65 r, six bits, each bit's units spread one per node pair before any node pair takes a second, no larger shared cap_cmim, and a step of at most 0.9 r at every major carry.
-     - cap_fine, whose fine_ratio rows hold its step between 0.55 and 0.65 of a tap pair's at tt, slow and fast, and the block dict's spread rule (each bit's pairs differ by at most one between node pairs, checked by tests/blockcheck.test with a stacked bit that must fail). The fine_step, centring and coverage rows: not built yet.
+     - cap_fine, whose fine_ratio rows hold its step between 0.55 and 0.65 of a tap pair's at tt, slow and fast, and the block dict's spread rule (each bit's pairs differ by at most one between node pairs, checked by tests/blockcheck.test with a stacked bit that must fail). The fine_step, centring and coverage rows: not built yet. The coarse LSB near 5 ns at fast is 529 ps on the extracted line (Delay line, Results), which signoff/pending lists against the coverage row.
    * - 13
      - At a 2 ns input period a tap pair is quiet for only about 70 ps, so a code change inside the taps transient shifts an edge in flight by up to 5.9 ps.
      - high
@@ -101,12 +101,12 @@ The design review of the tester found its first cases in the plan before design 
      - Fine units that share a switch change the bottom plate's capacitance by a few tenths of a femtofarad, which makes the 31 to 32 carry about 1.5 r.
      - high
      - A shared switch only where an extracted bench of groups of 1, 2 and 4 units holds the charge per unit within 0.5 %, otherwise unary groups of eight pairs for the top bits.
-     - No switch is shared in delay_line: every fine unit has its own switch in its own cap_fine cell. The grouped cap_array bench, which merging the switches needs, and the fine_step row: not built yet.
+     - The group bench bench/cap_group.sp with the cells cap_fine2 and cap_fine4 and the rows group2_charge and group4_charge (charge per unit of a group against separate cap_fine pairs, at most 0.5 % at tt, slow and fast on the extracted netlists). They miss by 5 to 8 % (Fine unit groups), signoff/pending lists both, and no switch is shared in delay_line: every fine unit has its own switch in its own cap_fine cell. The fine_step row: not built yet.
    * - 19
      - A hold switch on every off plate adds about 64 fingers, and the taps samples then take about 24 minutes against their 20-minute share.
      - medium
      - Any hold switch is counted in the finger budget, and the DAC and the decoder are drawn with as few fingers as their matching allows.
-     - The extracted finger counts in the primitives' bench pages: bias_rppd 30 and tap_mux 61, against the first estimate of 86 for the DAC and the decoder together. delay_line extracts to 343 fingers (Delay line, Layout), above the plan of about 220, and signoff/pending lists the merge of its fine switches. No hold switch is drawn yet.
+     - The extracted finger counts in the primitives' bench pages: bias_rppd 30 and tap_mux 61, against the first estimate of 86 for the DAC and the decoder together. delay_line extracts to 343 fingers (Delay line, Layout), above the plan of about 220, and signoff/pending lists the finger count, since the group bench refused shared fine switches. No hold switch is drawn yet.
    * - 20
      - A fine LSB of 0.5 r gives 335 ps of range against a coarse LSB of 352 ps at fast and 5 ns, so the coverage row fails at the low end of the planned window.
      - medium

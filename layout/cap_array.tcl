@@ -22,6 +22,10 @@ namespace eval rule {
     variable via 0.2
     variable pad 0.38
 
+    # Metal4 wire of a group's outer rows, and its space to the stack pads
+    variable metal4_width 0.2
+    variable metal4_space 0.21
+
     # Contact, poly and Metal1 sizes of the switch
     variable contact 0.16
     variable contact_poly_space 0.11
@@ -47,50 +51,53 @@ proc drain_stack {x y} {
     }
 }
 
-# Draw one MIM unit with its plates
-proc mim_unit {x w l} {
+# Draw one MIM unit with its plates, its MIM from base to base + l
+proc mim_unit {x w l {base 0}} {
     set top_w [expr {max($w, $rule::top_width)}]
     set top_l [expr {max($l, $rule::top_width)}]
 
     # Paint the plates and the MIM contact
-    rect m6 [expr {$x - $top_w / 2.0}] [expr {($l - $top_l) / 2.0}] \
-        [expr {$x + $top_w / 2.0}] [expr {($l + $top_l) / 2.0}]
+    rect m6 [expr {$x - $top_w / 2.0}] [expr {$base + ($l - $top_l) / 2.0}] \
+        [expr {$x + $top_w / 2.0}] [expr {$base + ($l + $top_l) / 2.0}]
     set enclosure $rule::mim_enclosure
-    rect m5 [expr {$x - $w / 2.0 - $enclosure}] [expr {-$enclosure}] \
-        [expr {$x + $w / 2.0 + $enclosure}] [expr {$l + $enclosure}]
-    rect mimcc [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $l
+    rect m5 [expr {$x - $w / 2.0 - $enclosure}] [expr {$base - $enclosure}] \
+        [expr {$x + $w / 2.0 + $enclosure}] [expr {$base + $l + $enclosure}]
+    rect mimcc [expr {$x - $w / 2.0}] $base [expr {$x + $w / 2.0}] [expr {$base + $l}]
 }
 
 # Tie a dummy's top plate to its bottom plate on the outer side
-proc dummy_tie {x w l side} {
+proc dummy_tie {x w l side {base 0}} {
     set edge [expr {$x + $side * $w / 2.0}]
     set near [expr {$edge + $side * $rule::topvia_mim_space}]
     set far [expr {$near + $side * $rule::topvia}]
-    set middle [expr {$l / 2.0}]
+    set middle [expr {$base + $l / 2.0}]
     set half_via [expr {$rule::topvia / 2.0}]
     set top_l [expr {max($l, $rule::top_width)}]
 
     # Extend both plates over the TopVia1
     set inner [expr {$x - $side * max($w, $rule::top_width) / 2.0}]
     set outer [expr {$far + $side * $rule::topvia_margin}]
-    rect m6 [expr {min($inner, $outer)}] [expr {($l - $top_l) / 2.0}] \
-        [expr {max($inner, $outer)}] [expr {($l + $top_l) / 2.0}]
-    rect m5 [expr {min($edge, $far)}] [expr {-$rule::mim_enclosure}] \
-        [expr {max($edge, $far)}] [expr {$l + $rule::mim_enclosure}]
+    rect m6 [expr {min($inner, $outer)}] [expr {$base + ($l - $top_l) / 2.0}] \
+        [expr {max($inner, $outer)}] [expr {$base + ($l + $top_l) / 2.0}]
+    rect m5 [expr {min($edge, $far)}] [expr {$base - $rule::mim_enclosure}] \
+        [expr {max($edge, $far)}] [expr {$base + $l + $rule::mim_enclosure}]
     rect via5 [expr {min($near, $far)}] [expr {$middle - $half_via}] \
         [expr {max($near, $far)}] [expr {$middle + $half_via}]
 }
 
-# Draw one switch below its unit and return {source_xs gate_x gate_y}
+# Draw one switch and return {source_xs gate_x gate_y}
 # The drain sits under the plate centre, the gate contact on the side facing dir.
-proc draw_switch {x dir w l nf} {
+# The diffusion is centred on y, by default under the Via4 of a unit whose MIM starts at 0.
+proc draw_switch {x dir w l nf {y ""}} {
     set contact $rule::contact
     set half_contact [expr {$contact / 2.0}]
     set half_metal [expr {$rule::metal1_width / 2.0}]
     set strip_pitch [expr {$contact + 2 * $rule::contact_poly_space + $l}]
 
     # Centre the drain under the Via4, clear of the MIM
-    set y [expr {-$rule::via4_mim_space - $rule::via / 2.0}]
+    if {$y eq ""} {
+        set y [expr {-$rule::via4_mim_space - $rule::via / 2.0}]
+    }
     set y0 [expr {$y - $w / 2.0}]
     set y1 [expr {$y + $w / 2.0}]
 
@@ -160,12 +167,14 @@ proc draw_switch {x dir w l nf} {
             [expr {max([lindex $drains 0], [lindex $drains end]) + $half_metal}] $join_y1
     }
 
-    # Lift the drain to a Metal5 tab on the plate
-    set tab [expr {$rule::via / 2.0 + $rule::metal1_enclosure}]
-    rect m5 [expr {$x - $tab}] [expr {$y - $tab}] [expr {$x + $tab}] [expr {-$rule::mim_enclosure}]
-    drain_stack $x $y
-
     return [list $sources $gate_x $gate_y]
+}
+
+# Lift a drain at x, y to a Metal5 tab that reaches the plate's edge at edge
+proc plate_tab {x y edge} {
+    set tab [expr {$rule::via / 2.0 + $rule::metal1_enclosure}]
+    rect m5 [expr {$x - $tab}] [expr {min($y - $tab, $edge)}] [expr {$x + $tab}] [expr {max($y + $tab, $edge)}]
+    drain_stack $x $y
 }
 
 # Draw cap_array unless a wrapper names another cell of the same layout
@@ -186,6 +195,14 @@ cell::generate $array_cell {
     set switch_nf [dict get $switch_spec nf]
     set unit_ports [dict get $spec units]
     set dummies [dict get $spec dummies]
+    set group [expr {[dict exists $spec group] ? [dict get $spec group] : 1}]
+    if {![string is integer -strict $group] || $group < 1 || ($group > 1 && $group % 2 != 0)} {
+        error "group must be 1 or an even count of rows: $group"
+    }
+    if {$dummies % $group != 0} {
+        error "dummies must split evenly over $group rows: $dummies"
+    }
+    set dummies [expr {$dummies / $group}]
     set contacted [rings::snap [expr {$rule::contact + 2 * $rule::contact_enclosure}]]
     if {$switch_w < $contacted} {
         error "switch w $switch_w is under $contacted um, too narrow for a diffusion contact"
@@ -217,20 +234,107 @@ cell::generate $array_cell {
     # Draw units, switches and dummies
     set gates {}
     set sources {}
+    set side_sources {}
     set dummy_plates {}
-    foreach kind $kinds x $centres {
-        mim_unit $x $w $l
-        set side [expr {$x < 0 ? -1 : 1}]
-        if {$kind eq "dummy"} {
-            dummy_tie $x $w $l $side
-            lappend dummy_plates [list $x $side]
-            continue
+    if {$group == 1} {
+        foreach kind $kinds x $centres {
+            mim_unit $x $w $l
+            set side [expr {$x < 0 ? -1 : 1}]
+            if {$kind eq "dummy"} {
+                dummy_tie $x $w $l $side
+                lappend dummy_plates [list $x $side 0]
+                continue
+            }
+            lassign [draw_switch $x [expr {-$side}] $switch_w $switch_l $switch_nf] unit_sources gate_x gate_y
+            plate_tab $x [expr {-$rule::via4_mim_space - $rule::via / 2.0}] [expr {-$rule::mim_enclosure}]
+            lappend gates $gate_x
+            lappend sources {*}$unit_sources
+            rings::port $kind metal6 [expr {$x - 0.2}] [expr {$l / 2.0 - 0.2}] \
+                [expr {$x + 0.2}] [expr {$l / 2.0 + 0.2}]
         }
-        lassign [draw_switch $x [expr {-$side}] $switch_w $switch_l $switch_nf] unit_sources gate_x gate_y
-        lappend gates $gate_x
-        lappend sources {*}$unit_sources
-        rings::port $kind metal6 [expr {$x - 0.2}] [expr {$l / 2.0 - 0.2}] \
-            [expr {$x + 0.2}] [expr {$l / 2.0 + 0.2}]
+    } else {
+        # Stack the rows around one shared switch for each unit port
+        # Rows under the switch are mirrored, so that the two middle rows' stacks sit on its
+        # drain, each at the centre of its own segment as in the single cell. The outer rows
+        # reach the segments between them on Metal4.
+        set stack_offset [expr {$rule::via4_mim_space + $rule::via / 2.0}]
+        set segment [expr {$switch_w / $group}]
+        set half_group [expr {$group / 2}]
+        set row_pitch [rings::snap [expr {max($l, $rule::top_width) + $rule::top_space}]]
+        set rows {}
+        for {set row 0} {$row < $group} {incr row} {
+            if {$row < $half_group} {
+                set base [expr {$segment / 2.0 - $stack_offset - $l - ($half_group - 1 - $row) * $row_pitch}]
+                set stack_y [expr {$base + $l + $stack_offset}]
+                set edge [expr {$base + $l + $rule::mim_enclosure}]
+                set landing [expr {$half_group - 1 - $row}]
+            } else {
+                set base [expr {$switch_w - $segment / 2.0 + $stack_offset + ($row - $half_group) * $row_pitch}]
+                set stack_y [expr {$base - $stack_offset}]
+                set edge [expr {$base - $rule::mim_enclosure}]
+                set landing [expr {$group - 1 - ($row - $half_group)}]
+            }
+            lappend rows [list $base $stack_y $edge [expr {($landing + 0.5) * $segment}]]
+        }
+
+        # Draw the rows
+        set wire_offset [expr {$rule::pad / 2.0 + $rule::metal4_space + $rule::metal4_width / 2.0}]
+        set half_wire [expr {$rule::metal4_width / 2.0}]
+        foreach entry $rows {
+            lassign $entry base stack_y edge landing_y
+            foreach kind $kinds x $centres {
+                mim_unit $x $w $l $base
+                set side [expr {$x < 0 ? -1 : 1}]
+                if {$kind eq "dummy"} {
+                    dummy_tie $x $w $l $side $base
+                    lappend dummy_plates [list $x $side $base]
+                    continue
+                }
+                plate_tab $x $stack_y $edge
+                if {abs($stack_y - $landing_y) < 1e-6} {
+                    continue
+                }
+
+                # Land the outer row's Via1 on a Metal1 pad, so that its stack stays whole
+                square m1 $x $stack_y $rule::pad
+
+                # Run an outer row's wire beside the middle row's stack to its own landing
+                set wire_x [expr {$x + $side * $wire_offset}]
+                rect m4 [expr {min($x, $wire_x) - $half_wire}] [expr {$stack_y - $half_wire}] \
+                    [expr {max($x, $wire_x) + $half_wire}] [expr {$stack_y + $half_wire}]
+                rect m4 [expr {$wire_x - $half_wire}] [expr {min($stack_y, $landing_y) - $half_wire}] \
+                    [expr {$wire_x + $half_wire}] [expr {max($stack_y, $landing_y) + $half_wire}]
+                rect m4 [expr {min($x, $wire_x) - $half_wire}] [expr {$landing_y - $half_wire}] \
+                    [expr {max($x, $wire_x) + $half_wire}] [expr {$landing_y + $half_wire}]
+                foreach metal {m2 m3 m4} {
+                    square $metal $x $landing_y $rule::pad
+                }
+                foreach cut {via1 via2 via3} {
+                    square $cut $x $landing_y $rule::via
+                }
+            }
+        }
+
+        # Draw the shared switches and join each port's top plates on TopMetal1
+        set top_l [expr {max($l, $rule::top_width)}]
+        set lowest [lindex $rows 0 0]
+        set highest [lindex $rows end 0]
+        foreach kind $kinds x $centres {
+            if {$kind eq "dummy"} {
+                continue
+            }
+            set side [expr {$x < 0 ? -1 : 1}]
+            lassign [draw_switch $x [expr {-$side}] $switch_w $switch_l $switch_nf [expr {$switch_w / 2.0}]] \
+                unit_sources gate_x gate_y
+            lappend gates $gate_x
+            foreach source_x $unit_sources {
+                lappend side_sources [list $source_x $side]
+            }
+            rect m6 [expr {$x - $top_w / 2.0}] [expr {$lowest + ($l - $top_l) / 2.0}] \
+                [expr {$x + $top_w / 2.0}] [expr {$highest + ($l + $top_l) / 2.0}]
+            rings::port $kind metal6 [expr {$x - 0.2}] [expr {$lowest + $l / 2.0 - 0.2}] \
+                [expr {$x + 0.2}] [expr {$lowest + $l / 2.0 + 0.2}]
+        }
     }
 
     # Join the gates on a Metal2 bus below them
@@ -276,13 +380,21 @@ cell::generate $array_cell {
 
     # Tie each dummy's plates down to the ring
     foreach entry $dummy_plates {
-        lassign $entry x side
+        lassign $entry x side base
         set ring_x [expr {$side < 0 ? $ring_x0 + $ring_middle : $ring_x1 - $ring_middle}]
         set edge [expr {$x + $side * ($w / 2.0 + $rule::mim_enclosure)}]
         set reach [expr {$ring_x + $side * $rule::pad / 2.0}]
-        rect m5 [expr {min($edge, $reach)}] [expr {-$rule::mim_enclosure}] \
-            [expr {max($edge, $reach)}] [expr {$l + $rule::mim_enclosure}]
-        drain_stack $ring_x [expr {$l / 2.0}]
+        rect m5 [expr {min($edge, $reach)}] [expr {$base - $rule::mim_enclosure}] \
+            [expr {max($edge, $reach)}] [expr {$base + $l + $rule::mim_enclosure}]
+        drain_stack $ring_x [expr {$base + $l / 2.0}]
+    }
+
+    # Run each shared switch's source out to the side of the ring
+    foreach entry $side_sources {
+        lassign $entry source_x side
+        set ring_x [expr {$side < 0 ? $ring_x0 + $ring_middle : $ring_x1 - $ring_middle}]
+        rect m1 [expr {min($source_x, $ring_x)}] [expr {$switch_w / 2.0 - $half_metal}] \
+            [expr {max($source_x, $ring_x)}] [expr {$switch_w / 2.0 + $half_metal}]
     }
 
     # Bring en across the bottom of the ring on Metal2

@@ -265,9 +265,24 @@ proc netcheck::expected {cell spec} {
                 error "$cell has units but no $key"
             }
         }
+        set group 0
+        if {[dict exists $spec group]} {
+            set group [dict get $spec group]
+            if {![string is integer -strict $group] || $group < 1} {
+                error "$cell: group is not a count of units: $group"
+            }
+        }
         foreach unit [dict get $spec units] {
-            dict set expect xunit_$unit \
-                [netcheck::mim unit_$unit [dict get $spec unit] [list $unit bottom_$unit]]
+            if {$group == 0} {
+                dict set expect xunit_$unit \
+                    [netcheck::mim unit_$unit [dict get $spec unit] [list $unit bottom_$unit]]
+            }
+
+            # A group's units of one port share its bottom plate net and switch
+            for {set index 1} {$index <= $group} {incr index} {
+                dict set expect xunit_${unit}_$index \
+                    [netcheck::mim unit_${unit}_$index [dict get $spec unit] [list $unit bottom_$unit]]
+            }
             dict set expect xswitch_$unit \
                 [netcheck::mos switch_$unit [dict get $spec switch] [list bottom_$unit en vss vss]]
         }

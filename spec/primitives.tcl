@@ -23,7 +23,7 @@ dict set primitives delay_cell {
         input_n  {type sg13_lv_nmos w 8.0  l 0.13 nf 1 d out g in s nn b vss}
         starve_n {type sg13_lv_nmos w 12.0 l 0.30 nf 1 d nn g vbn s vss b vss}
     }
-    load {type cap_cmim w 7.4 l 7.4 count 1 top out bottom vss}
+    load {type cap_cmim w 5.4 l 5.4 count 1 top out bottom vss}
 }
 
 dict set primitives cap_array {
@@ -40,6 +40,27 @@ dict set primitives cap_fine {
     switch {type sg13_lv_nmos w 1.2 l 0.13 nf 1}
     units {a b}
     dummies 2
+}
+
+# Groups of fine unit pairs, one switch for each port's units of the group
+# The switch is group times the fine unit's width, so R_on C stays that of one unit.
+# dummies counts the whole cell, two in every row.
+dict set primitives cap_fine2 {
+    ports {a b en vss}
+    unit {type cap_cmim w 1.15 l 1.15}
+    switch {type sg13_lv_nmos w 2.4 l 0.13 nf 1}
+    units {a b}
+    group 2
+    dummies 4
+}
+
+dict set primitives cap_fine4 {
+    ports {a b en vss}
+    unit {type cap_cmim w 1.15 l 1.15}
+    switch {type sg13_lv_nmos w 4.8 l 0.13 nf 1}
+    units {a b}
+    group 4
+    dummies 8
 }
 
 # Inverter pair

@@ -14,7 +14,7 @@ dict set blocks delay_line {
     ports {sut run cal tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4
            fine0 fine1 fine2 fine3 fine4 fine5 line osc vdd vss}
     stages {count 12 cell delay_cell}
-    node_load {type cap_cmim w 7.4 l 7.4 count 1}
+    node_load {type cap_cmim w 5.4 l 5.4 count 1}
     taps {
         cell cap_array
         pairs {{1 2} {2 3} {3 4} {4 5} {5 6} {6 7} {7 8}}

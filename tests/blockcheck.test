@@ -205,7 +205,7 @@ test block-node-load "a node load unlike the stage cell's is reported" -body {
     set block $line_block
     dict set block node_load w 7.0
     block_rules "a 7.0 um node load" $block
-} -result {{delay_line: the node load has w 7.0, delay_cell draws 7.4}}
+} -result {{delay_line: the node load has w 7.0, delay_cell draws 5.4}}
 
 test block-node-load-count "two node loads where the stage cell draws one are reported" -body {
     set block $line_block
@@ -213,10 +213,10 @@ test block-node-load-count "two node loads where the stage cell draws one are re
     block_rules "two node loads" $block
 } -result {{delay_line: the node load has count 2, delay_cell draws 1}}
 
-test block-node-load-written "a size written as 7.40 agrees with 7.4" -body {
+test block-node-load-written "a size written as 5.40 agrees with 5.4" -body {
     set block $line_block
-    dict set block node_load w 7.40
-    block_rules "a 7.40 um node load" $block
+    dict set block node_load w 5.40
+    block_rules "a 5.40 um node load" $block
 } -result {}
 
 test block-decoupling-inside "4.17 pF against the 3.969 pF MIM of vbn is within 5 %" -body {

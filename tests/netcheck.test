@@ -24,6 +24,14 @@ set array_spec {
     dummies 2
 }
 
+set group_spec {
+    unit {type cap_cmim w 1.25 l 1.25}
+    switch {type sg13_lv_nmos w 1.0 l 0.13 nf 1}
+    units {a b}
+    group 2
+    dummies 4
+}
+
 set bias_spec {
     resistors {
         resistor_1 {type rppd w 0.5 l 18.0 ends {vdd r1} bulk vss}
@@ -83,6 +91,29 @@ test extra-unit "an extra unit is reported" -body {
 test ring-device "a device in the empty guard ring is reported" -body {
     check guard_ring {ports {vss vdd}} guard_ring_device.spice
 } -result {{guard_ring: xstray is in the netlist but not in the dict}}
+
+# Groups of units on one switch
+test group-close "a group as the dict gives it agrees" -body {
+    check cap_group $group_spec cap_group_close.spice
+} -result {}
+
+test group-own-plate "a group unit on a plate net of its own is reported" -body {
+    check cap_group $group_spec cap_group_own_plate.spice
+} -result {{cap_group: xunit_a_2 connects a bottom_a2, the dict says a bottom_a}}
+
+test group-switch-width "a group switch of one unit's width is reported" -body {
+    check cap_group $group_spec cap_group_narrow.spice
+} -result {{cap_group: xswitch_b has w=0.5u, the dict says 1u}}
+
+test group-single-names "single-cell unit names in a group are reported both ways" -body {
+    check cap_group $group_spec cap_group_single_names.spice
+} -result {{cap_group: xunit_a_1 is in the dict but not in the netlist} {cap_group: xunit_a_2 is in the dict but not in the netlist} {cap_group: xunit_a is in the netlist but not in the dict}}
+
+test group-garbled "a group that is not a count is an error" -body {
+    set spec $group_spec
+    dict set spec group two
+    check cap_group $spec cap_group_close.spice
+} -returnCodes error -result {cap_group: group is not a count of units: two}
 
 # Resistors and capacitors
 test bias-close "resistors and a capacitor as the dict gives them agree, b=0 written or left out" -body {

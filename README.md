@@ -62,7 +62,7 @@ The faults check of `signoff run signoff/primitives.toml` applies tests/faults/g
 | cap_fine | the fine unit pair: cap_array with a 1.15 um unit and a 1.2 um switch, about 0.6 of a tap pair's step | a, b, en, vss |
 | delay_line | the tester's line: line input gate, 12 stages, 7 tap pairs, 63 fine pairs, bias and trim DAC, CLK buffer and cal inverter | sut, run, cal, tap0 to tap2, trim0 to trim4, fine0 to fine5, line, osc, vdd, vss |
 
-One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the results of delay_cell and cap_array, the page Primitive benches at the crossings their runs at the crossing corners, and each other primitive has a bench page of its own under doc/ (Inverter pair, Bias and trim DAC, Comparator, Tap decoder and line gate). The page Delay line describes the block, its layout and its trim bench. The block's dict is in spec/tester.tcl, and tests/blockcheck.test compares it with netlist/delay_line.spice.
+One cap_array pair (two units, two switches, one enable) on two adjacent delay_cell nodes is one tap step of the line. The page Primitive benches under doc/ gives the results of delay_cell and cap_array, the page Primitive benches at the crossings their runs at the crossing corners, and each other primitive has a bench page of its own under doc/ (Inverter pair, Bias and trim DAC, Comparator, Tap decoder and line gate, Fine unit groups). The benches of cap_array and of the bias block's line estimate load their stages with bench/column_load.sp, the load of one column of the delay line with every unit off. The page Delay line describes the block, its layout and its trim bench. The block's dict is in spec/tester.tcl, and tests/blockcheck.test compares it with netlist/delay_line.spice.
 
 ## Folders
 

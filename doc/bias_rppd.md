@@ -71,13 +71,13 @@ bench/bias_rppd.sp runs operating points, AC and noise analyses and one transien
 - bench/bias_rppd_picks.ctl takes the least step of each replica as a share of its mean step (I(31) - I(0)) / 31, and I(31) / I(0), then picks the lesser of the two replicas. A missing vector, a vector that is not 32 codes long, a mean step that is not positive or a zero I(0) leaves -100 % and 0, which fail.
 - Two more cells at code 15, with nothing on their lines, each take an AC current of 1 A into one line. The capacitance is Im(1/V) / (2 pi f) at 1 GHz. It counts the MIM with its sidewall, the gates and junctions on the line and the extracted wiring of the cell, and not the starving devices of the line.
 - The same cells give the output noise of vbn and vbp from .noise, as spot densities at 10 kHz, 1 MHz and 100 MHz and as the rms noise integrated from 1 kHz to 10 GHz.
-- Two cells at codes 31 and 0 each bias a chain of five delay_cell stages, a shaping stage, three measured stages and a load stage, driven from one pulse with 300 ps edges and a 6 ns period. The transient caps the step at time_step, 10 ps. Each chain is timed over its three measured stages on the fifth and sixth input edges, after four preconditioning edges. bench/bias_rppd_line.ctl turns the two edge delays into 12 times the mean stage delay. A missing, garbled or non-positive edge delay leaves 1e6 ns at code 31 and 0 ns at code 0, which fail.
+- Two cells at codes 31 and 0 each bias a chain of five delay_cell stages, a shaping stage, three measured stages and a load stage, driven from one pulse with 300 ps edges and a 6 ns period. Every node pair of a chain carries column_load (bench/column_load.sp), the load of one column of the delay line with every unit off, so the chain's nodes see the tap and fine pairs and the strap wiring of the line's nodes. The transient caps the step at time_step, 10 ps. Each chain is timed over its three measured stages on the fifth and sixth input edges, after four preconditioning edges. bench/bias_rppd_line.ctl turns the two edge delays into 12 times the mean stage delay. A missing, garbled or non-positive edge delay leaves 1e6 ns at code 31 and 0 ns at code 0, which fail.
 
 bench/bias_rppd_start.sp ramps the supply of one cell from 0 to vdd over 1 us, while a second cell sits on a steady supply. bench/bias_rppd_start.ctl prints the ramped cell's reference current 2 us after the ramp as a share of the steady cell's, and leaves 0 % when either current is missing or the steady one is not positive.
 
 The lower bound of 50 % on the least step is a DNL above -0.5 LSB. The decoupling window of 3.6 to 4.4 pF is as wide as the kit's spread of the MIM's area capacitance (0.9 to 1.1 times at the fast and slow corners), so only the part of each line's capacitance that does not follow that spread leaves margin. The MIM sizes are those of the first design. Any change of the wiring or the diodes on a line moves the margin, which is now 2.2 fF on vbn and 4.3 fF on vbp.
 
-The line rows are the architecture's margins for the locked trim rows (the architecture, Trim). The chain has no tap or fine loads, which lengthen the tester's line at every code, so code 31 gains margin in the tester and code 0 loses none. The delay-line bench measures the real line.
+The line rows are the architecture's margins for the locked trim rows (the architecture, Trim). The chain leaves out the line input gate and the CLK buffer, which the trim bench of the delay line counts on the extracted block. Until the delay line was laid out whole, the chains carried no column load. With the block's loads measured, the stage load became 5.4 um square, and the bare chain then gave 4.23 ns at code 0 at fast, a figure of a line that the block never has, so the chains took the column load.
 
 ## Results
 
@@ -95,7 +95,7 @@ run on 2026-12-23 on the extracted netlists of bias_rppd, with its trim wires, a
 | line_code31_ns | 1.962 | 2.553 | 1.606 | at most 2.7 |
 | line_code0_ns | 5.783 | 5.902 | 5.523 | at least 5.2 |
 
-The two line rows above are on the delay_cell of commit 074a823. With the redrawn delay_cell of six fingers, `make` then `signoff run signoff/primitives.toml` on 2026-12-23 gave line_code31_ns 1.925, 2.519 and 1.576 ns and line_code0_ns 5.546, 5.705 and 5.312 ns at tt, slow and fast. The code 0 row at fast keeps 2.2 % above its bound, against 6.2 % before, because the new 12 um and 16 um starving fingers carry a different current per um than the 3 um and 4 um bias diodes (signoff/pending, plan:design:diode_fingers). The rest of the table did not move by the redraw.
+The two line rows above are on the delay_cell of commit 074a823 with its 7.4 um load and bare chains. With the redrawn delay_cell of six fingers and bare chains, `make` then `signoff run signoff/primitives.toml` on 2026-12-23 gave line_code31_ns 1.925, 2.519 and 1.576 ns and line_code0_ns 5.546, 5.705 and 5.312 ns at tt, slow and fast. With the 5.4 um load and the column load on the chains, the run of the Primitive benches page (Results) gave line_code31_ns 2.037, 2.603 and 1.717 ns and line_code0_ns 5.940, 5.952 and 5.828 ns, every row met. The rest of the table did not move by either change. The new 12 um and 16 um starving fingers carry a different current per um than the 3 um and 4 um bias diodes (signoff/pending, plan:design:diode_fingers).
 | step_min_pct | 88.29 | 64.23 | 88.84 | at least 50 |
 | step_n_pct | 88.29 | 64.23 | 88.84 | printed |
 | step_p_pct | 92.73 | 81.32 | 91.79 | printed |
@@ -127,9 +127,9 @@ At slow, the least step of the NMOS replica falls to 64 % at the top of the rang
 
 Below 1 MHz the noise is mostly the flicker noise of the diodes, the mirrors and the core. The core and the halved diode_p raise the 10 kHz density two to three times against the earlier cell, and the jitter bench's trnoise sources must take these figures.
 
-The time step was checked by `signoff sim build/dev/bias_rppd.toml bias_rppd --corner slow --at time_step=2e-12` on the same day and the extracted netlists. It gave 2.5522 ns and 5.9018 ns against 2.5529 ns and 5.9021 ns at 10 ps.
+The time step was checked by `signoff sim build/dev/bias_rppd.toml bias_rppd --corner slow --at time_step=2e-12` on the same day and the extracted netlists. It gave 2.5522 ns and 5.9018 ns against 2.5529 ns and 5.9021 ns at 10 ps. With the 5.4 um stage load and the column load, `signoff sim build/dev/delay_cell.toml bias_rppd --corner slow --at time_step=2e-12` on 2026-12-23 gave 2.6021 ns and 5.9503 ns against 2.6028 ns and 5.9519 ns at 10 ps.
 
-On one thread (`ngspice -b` on the decks that the run above wrote, with OMP_NUM_THREADS=1), bench/bias_rppd.sp takes 11.7 s at tt, 12.7 s at slow and 11.0 s at fast on the extracted netlists, most of it in the transient of the two chains, and bench/bias_rppd_start.sp takes 0.37 to 0.40 s a corner. The 2 ps repeat at slow took 41 s, and repeated after the trim wires were drawn it gave the same two figures.
+On one thread (`ngspice -b` on the decks that the run above wrote, with OMP_NUM_THREADS=1), bench/bias_rppd.sp takes 11.7 s at tt, 12.7 s at slow and 11.0 s at fast on the extracted netlists, most of it in the transient of the two chains, and bench/bias_rppd_start.sp takes 0.37 to 0.40 s a corner. The 2 ps repeat at slow took 41 s, and repeated after the trim wires were drawn it gave the same two figures. With the column load on the chains, `signoff sim build/dev/delay_cell.toml bias_rppd --corner C -j 1` took 25.6 s at tt, 24.1 s at slow and 22.0 s at fast of wall time on 2026-12-23, while other runs shared the machine.
 
 ## Hand checks
 
@@ -142,7 +142,7 @@ Each check is worked at tt from the operating point of the hand-written netlist,
 | decouple_n_pf | 2,639.1 um2 at 1.5 fF/um2 and about 10 fF of sidewall, without the wiring and the gates on the line | 3.969 pF against 3.999 pF |
 | n_noise_100meg_nv | 4kT (gm of diode_n, 0.756 mS, and of mirror_p, 0.646 mS, gamma 1) plus the vbp noise through mirror_p, over the line admittance of 2.62 mS | 1.89 against 2.11 nV/rtHz |
 | p_noise_100meg_nv | 4kT (gm of diode_p, 0.327 mS, gamma 1, and about 0.7 mS of the DAC mirrors that are on, gamma 2/3) over 2.53 mS | 1.43 against 1.86 nV/rtHz |
-| line_code0_ns | twelve stages of C (vdd/2) / I with about 140 fF on each node (82 fF of MIM, the next stage's input gates and the drains) and the mean of the two replicas at code 0, 187 uA | 5.4 ns against 5.78 ns |
+| line_code0_ns | twelve stages of C (vdd/2) / I with about 140 fF on each node (82 fF of MIM, the next stage's input gates and the drains) and the mean of the two replicas at code 0, 187 uA | 5.4 ns against 5.78 ns, with the 7.4 um load and bare chains |
 | start_pct | the steady cell's current 2 us after the ramp against its operating point, 9.1672 uA | 9.1672 uA |
 
 The constant-gm formula is tight only with the beta that the reference diode shows at its own operating point. It then reads 27 % low, which is the same as gm R = 1.17 at tt instead of 1, because the diode runs in moderate inversion. With the model's low-field values (uo = 0.0456 m2/Vs and toxo = 2.24 nm, so mu Cox = 703 uA/V2 and beta = 1.41 mA/V2 at W/L = 2) the formula gives 2.53 uA, 3.6 times below the bench, since the square law holds neither the field-dependent mobility nor the slope factor. gm R is 1.04 at slow and 1.28 at fast.

@@ -4,9 +4,9 @@ delay_line is the line of the tester's central block: the line input gate, twelv
 
 ## Circuit
 
-The line input gate of tap_mux passes sut when run = 1 and cal = 0, passes the loop when cal = 1, and holds n0 low when run = 0. Stage i of delay_cell drives node n_i from n_(i-1), and n12 is the tap node. An inv_pair_cc on the tap node holds the first inverter of the CLK buffer on side a and the cal inverter on side b, so both load the tap node alike in every mode. A second inv_pair_cc holds the CLK buffer's second inverter, whose output is line, and the buffer that drives osc from the loop. line therefore rises a delay after sut rises.
+The line input gate of tap_mux passes sut when run = 1 and cal = 0, passes the loop when cal = 1, and holds n0 low when run = 0. Stage i of delay_cell drives node n_i from n_(i-1), and n12 is the tap node. Each stage node carries the stage's 5.4 um cap_cmim load (see Stage load). An inv_pair_cc on the tap node holds the first inverter of the CLK buffer on side a and the cal inverter on side b, so both load the tap node alike in every mode. A second inv_pair_cc holds the CLK buffer's second inverter, whose output is line, and the buffer that drives osc from the loop. line therefore rises a delay after sut rises.
 
-Tap pair k (cap_array, switched by en_k of the decoder) sits on nodes n_(k+1) and n_(k+2), one pair on each node pair from n1 to n8. The fine pairs (cap_fine, a 1.15 um unit with a 1.2 um switch, about 0.6 of a tap pair's step) sit on the eight node pairs from (n1, n2) to (n8, n9). Bits 5, 4 and 3 put four, two and one pairs on every node pair. Bits 2, 1 and 0 take node pairs 0, 2, 4 and 6, then 1 and 5, then 3, so no node pair carries two of the low bits. Every unit keeps its own switch, so no switch is shared and the cap_array group bench of the architecture (section Delay line) is not needed yet.
+Tap pair k (cap_array, switched by en_k of the decoder) sits on nodes n_(k+1) and n_(k+2), one pair on each node pair from n1 to n8. The fine pairs (cap_fine, a 1.15 um unit with a 1.2 um switch, about 0.6 of a tap pair's step) sit on the eight node pairs from (n1, n2) to (n8, n9). Bits 5, 4 and 3 put four, two and one pairs on every node pair. Bits 2, 1 and 0 take node pairs 0, 2, 4 and 6, then 1 and 5, then 3, so no node pair carries two of the low bits. Every unit keeps its own switch. The group bench that the architecture asks for before units share a switch (section Delay line) was built with the cells cap_fine2 and cap_fine4, and a unit in a group switched 5 % to 8 % more charge than a separate pair's against at most 0.5 % (Fine unit groups), so no switch is shared.
 
 spec/tester.tcl holds the block dict, the one source of these numbers for the generator. netlist/delay_line.spice is written by hand and includes the primitives' netlists, and tests/blockcheck.test compares the two and checks the dict's own rules.
 
@@ -99,39 +99,55 @@ A code pair that is not a code and the next one, or a step that does not shorten
 These figures come from
 
     make
-    signoff run signoff/tester.toml
+    signoff run signoff/tester.toml -j 3
 
-run on 2026-12-23 on the extracted netlist of delay_line, in the run that passed drc, lvs and pex (Layout) and ended SIGNOFF OPEN with trim_low and trim_low_margin missed at slow.
+run on 2026-12-23 on the extracted netlist of delay_line with the 5.4 um stage load, in the run that passed drc, lvs and pex (Layout). The run ended SIGNOFF FAIL only on the rows of later issues that signoff/pending lists.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
-| d0_min_ns | 2.552 | 3.335 | 2.104 | at most 3, and at most 2.7 at slow |
-| d0_max_ns | 7.207 | 7.389 | 6.921 | at least 5, and at least 5.2 at fast |
-| code_4ns | 10 | 15 | 7 | printed |
-| d0_4ns_ns | 4.064 | 4.051 | 4.201 | printed |
-| d0_4ns_next_ns | 3.920 | 3.975 | 3.989 | printed |
-| lsb_4ns_ps | 143.9 | 75.6 | 211.1 | printed |
-| code_5ns | 5 | 7 | 3 | printed |
-| d0_5ns_ns | 5.078 | 5.037 | 5.358 | printed |
-| d0_5ns_next_ns | 4.825 | 4.864 | 4.995 | printed |
-| lsb_5ns_ps | 253.2 | 173.7 | 363.3 | printed |
+| d0_min_ns | 2.009 | 2.623 | 1.673 | at most 3, and at most 2.7 at slow |
+| d0_max_ns | 5.598 | 5.690 | 5.467 | at least 5, and at least 5.2 at fast |
+| code_4ns | 4 | 6 | 3 | printed |
+| d0_4ns_ns | 4.181 | 4.061 | 4.229 | printed |
+| d0_4ns_next_ns | 3.954 | 3.907 | 3.943 | printed |
+| lsb_4ns_ps | 227.5 | 154.0 | 285.9 | printed |
+| code_5ns | 1 | 1 | 0 | printed |
+| d0_5ns_ns | 5.122 | 5.271 | 5.467 | printed |
+| d0_5ns_next_ns | 4.756 | 4.943 | 4.939 | printed |
+| lsb_5ns_ps | 366.1 | 328.3 | 528.7 | printed |
 
-trim_low and trim_low_margin are missed at slow, where code 31 gives 3.335 ns. The bias_rppd line estimate of 2.553 ns at slow (Bias and trim DAC) has no tap or fine load and no wiring of the block. On the hand-written netlists the off-state loads of the 7 tap pairs and 63 fine pairs alone give 3.007 ns, and the extraction adds about 29 fF of wiring to each stage node (37 fF on nodes n2 to n8). Every other row holds. The coarse LSB near 5 ns at fast, 363 ps, leaves 7 % to the fine range of about 390 ps that the architecture plans (section Trim).
+Every row holds: trim_low and trim_high at the three corners, trim_low_margin with 2.9 % to spare at slow and trim_high_margin with 5.1 % at fast. Every pair bracketed its target without a shift, and at fast the 5 ns pair shares code 0 with the end, so that corner ran five transients.
 
-The same bench on the hand-written netlists (`signoff sim build/dev/delay_line.toml trim --schematic --corner tt,slow,fast`, where build/dev/delay_line.toml is a private configuration outside the repository with the same bench and rows, same day, netlists as they stood after their last change at 09:50) gave these figures, every pair bracketing its target without a shift.
+The coarse LSB near 5 ns at fast, 529 ps, is far above the fine range of about 390 ps that the architecture plans (section Trim). The 5 ns point now lies at codes 0 and 1, where a DAC step is a ninth of the current. The coverage row of the fine-code issue will measure the fine range, and signoff/pending holds the figure.
+
+The same bench on the hand-written netlists (`signoff sim build/dev/delay_line.toml trim --schematic --corner tt,slow,fast -j 3`, where build/dev/delay_line.toml is a private configuration outside the repository with the same bench and rows, same day, with the 5.4 um load) gave these figures. Without the extracted wiring the line is about 10 % faster, and d0 at code 0 falls just short of 5 ns there.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| d0_min_ns | 2.310 | 3.007 | 1.925 |
-| d0_max_ns | 6.552 | 6.668 | 6.350 |
-| code_4ns, lsb_4ns_ps | 7, 187.1 | 11, 98.2 | 6, 216.9 |
-| code_5ns, lsb_5ns_ps | 3, 318.6 | 4, 244.2 | 2, 395.3 |
+| d0_min_ns | 1.777 | 2.285 | 1.499 |
+| d0_max_ns | 4.956 | 4.981 | 4.912 |
+| code_4ns, lsb_4ns_ps | 2, 276.6 | 3, 197.6 | 2, 303.5 |
+| code_5ns, lsb_5ns_ps | 0, 426.3 | 0, 366.9 | 0, 469.2 |
 
-Each transient log also holds one line a code, for example `trim: code 15 period 6.11962E-09 d3 4.04522E-09 d4 4.05649E-09 d0 4.05085E-09`, which gives d_3, d_4 and the period used. d_4 exceeds d_3 at every code and corner, by 5.8 to 7.8 ps at code 31 and 35 to 70 ps at code 0. One more tap pair gives part of it, and the bias drift over the two periods between the edges gives the rest (38 ps of the 54 ps at tt and code 0 on the hand-written netlists, see below).
+Each transient log also holds one line a code, for example `trim: code 6 period 6.10712E-09 d3 4.05357E-09 d4 4.06924E-09 d0 4.0614E-09` at slow, which gives d_3, d_4 and the period used. d_4 exceeds d_3 at every code and corner, by 5.0 to 7.3 ps at code 31 and 27 to 49 ps at code 0. One more tap pair gives part of it, and the bias drift over the two periods between the edges gives the rest (see Bias settling).
+
+### Stage load
+
+The stage load was first the 7.4 um square that the primitives were designed with, and on the extracted block it missed trim_low at slow. Each interior node of the line carries two columns of pair cells: two tap units and about sixteen fine units off, 4.2 fF of strap coupling to each neighbour node and 3.8 fF to vss from each column, beyond the cells' own wiring (node n4 of the extracted block). That is about a third more than the stage alone. The load was made smaller until both ends of the range kept their margin, each step rebuilt and run with `make` and `signoff run signoff/tester.toml` on the extracted block, on 2026-12-23.
+
+| Stage load | d0_min_ns at slow | d0_max_ns at fast | pair step at tt, slow, fast |
+|---|---|---|---|
+| 7.4 um, 83 fF | 3.335 | 6.921 | not run with columns |
+| 6.0 um, 55 fF | 2.812 | 5.855 | 8.61, 9.04, 7.89 ps |
+| 5.4 um, 45 fF | 2.623 | 5.467 | 9.25, 9.76, 8.41 ps |
+
+The pair step is that of the cap_array bench with every node loaded by the column model (Primitive benches, cap_array bench). At 6.0 um the columns' wiring was estimated as 3.7 fF to vss, against the 3.8 fF of the final model. With the block's loads the step at a given d0 is about a third smaller than on a bare stage, so the smaller load also brings the tap step r back towards the 10 ps that the specification's tap row centres on. The hand-written block at one code and one corner was used to choose the size: a 5.7 um load gave 2.373 ns at slow and code 31 and 5.082 ns at fast and code 0, and 5.4 um gave 2.281 and 4.885 ns (scratch decks build/dev/exp, not committed).
+
+Other ways to shorten code 31 at slow were tried on the hand-written block at the same two points. A DAC with every bit 1.5 times wider gave 2.787 ns at slow and left code 0 at fast unchanged, but it widens every coarse step by half. Wider input devices (1.5 times) made code 31 slower, 3.096 ns, through their gate load, and narrower ones (0.75 times) too, 3.072 ns, through their drive. Starving devices 1.5 times wider with the bias diodes scaled alike gave 2.660 ns and 5.527 ns, about the same as a smaller load, for two more fingers a stage. A PMOS finger wider than 16 um is not usable in this kit's model: at tt and 0.6 V of gate drive a 24 um finger carries 2.57 uA/um and a 32 um finger 1.03 uA/um, against 6.16 uA/um for a 16 um finger.
 
 ### Bias settling
 
-The bias lines settle far more slowly than the architecture's time constant of about 3 ns. Long scratch transients at one code on the hand-written netlists (build/dev/trim/long_c0.sp and long_c31.sp, not committed, 200 ns with the same 10 ps cap and periods of 8.5 ns at code 0 and 4.5 ns at code 31, same day) gave these delays of tap code 3 at the edge nearest to the bench's measured one and after about 170 ns, when the drift had all but stopped.
+The bias lines settle far more slowly than the architecture's time constant of about 3 ns. Long scratch transients at one code on the hand-written netlists with the 7.4 um stage load (build/dev/trim/long_c0.sp and long_c31.sp, not committed, 200 ns with the same 10 ps cap and periods of 8.5 ns at code 0 and 4.5 ns at code 31, same day) gave these delays of tap code 3 at the edge nearest to the bench's measured one and after about 170 ns, when the drift had all but stopped.
 
 | Corner and code | At 20 ns (ns) | After 170 ns (ns) | Short by | Time constant |
 |---|---|---|---|---|
@@ -141,7 +157,7 @@ The bias lines settle far more slowly than the architecture's time constant of a
 | tt, code 31 | 2.3166 | 2.3192 | 2.6 ps, 0.1 % | about 14 ns |
 | slow, code 31 | 3.0026 | 3.0036 | 1.0 ps, 0.03 % | about 13 ns |
 
-The delay after the operating point first falls (the first edge is 55 ps slower than the second at code 0, as the floating plates settle) and then rises as vbp and vbn drift by about 2 mV under the line's switching. Waiting 20 ns instead of four edges removes about a fifth of the drift at code 0. The printed d0_max_ns is therefore about 0.8 to 1.9 % below the value that a running SUT would see, which errs on the safe side of trim_high, and d0_min_ns is at most 0.1 % low, so the miss of trim_low at slow stands. The two codes of a step drift by about the same share, so a step is low by about the same share as its d0.
+The delay after the operating point first falls (the first edge is 55 ps slower than the second at code 0, as the floating plates settle) and then rises as vbp and vbn drift by about 2 mV under the line's switching. Waiting 20 ns instead of four edges removes about a fifth of the drift at code 0. The printed d0_max_ns is therefore about 0.8 to 1.9 % below the value that a running SUT would see, which errs on the safe side of trim_high, and d0_min_ns is at most 0.1 % low, less than the 2.9 % that trim_low_margin keeps at slow. These runs were not repeated with the 5.4 um load. The two codes of a step drift by about the same share, so a step is low by about the same share as its d0.
 
 ## Hand check
 
@@ -149,24 +165,24 @@ At tt and code 0 the line is twelve stages that each charge their node to vdd/2 
 
 | Part of the node capacitance | Estimate |
 |---|---|
-| cap_cmim 7.4 by 7.4 um at 1.5 fF/um2, with 0.04 fF/um of perimeter | 83 fF |
+| cap_cmim 5.4 by 5.4 um at 1.5 fF/um2, with 0.04 fF/um of perimeter | 45 fF |
 | next stage's input gates, 24 um at 0.13 um and 15.4 fF/um2, two thirds of it during the edge, with overlap | 40 fF |
 | own input drains and their gate-drain overlap, counted twice | 25 fF |
 | off-state tap and fine units, 14 units of about 1.3 fF and 126 of about 1.0 fF over 12 nodes | 12 fF |
-| C_node of the hand-written netlist | 160 fF |
+| C_node of the hand-written netlist | 122 fF |
 | extracted wiring, the mean of the capacitors on n1 to n12 in the extracted netlist | 29 fF |
-| C_node of the extracted line | 189 fF |
+| C_node of the extracted line | 151 fF |
 
 d0 = 12 C_node (vdd / 2) (1 / I_n + 1 / I_p) / 2, with (1 / I_n + 1 / I_p) / 2 = 5,378 /A.
 
 | Netlist | Hand d0 | Bench d0_max_ns |
 |---|---|---|
-| hand-written | 12 x 160 fF x 0.6 V x 5,378 /A = 6.20 ns | 6.552 ns |
-| extracted | 12 x 189 fF x 0.6 V x 5,378 /A = 7.32 ns | 7.207 ns |
+| hand-written | 12 x 122 fF x 0.6 V x 5,378 /A = 4.72 ns | 4.956 ns |
+| extracted | 12 x 151 fF x 0.6 V x 5,378 /A = 5.84 ns | 5.598 ns |
 
-The estimate leaves out the line gate and the CLK buffer, about 0.2 ns, and the share of the gate capacitance is a guess, so it holds d0 to about 5 %. At code 31 the same estimate gives 1.61 ns against 2.310 ns on the hand-written netlists. The bias current does not set the rest, which is why the code law carries an offset.
+The estimate leaves out the line gate and the CLK buffer, about 0.2 ns, and the share of the gate capacitance is a guess, so it holds d0 to about 5 %. At code 31 the same estimate gives 1.23 ns against 1.777 ns on the hand-written netlists. The bias current does not set the rest, which is why the code law carries an offset.
 
-The coarse step follows from the same estimate with I proportional to 9 + code. On the extracted line near code 10 it is 7.32 ns x 9 x (1/19 - 1/20) = 173 ps against 143.9 ps from the bench, and it is positive, as the bench's is. The bench's step is smaller because the DAC's range is compressed (I(31) / I(0) of the replicas is 3.62 and 4.09, against 40 / 9).
+The coarse step follows from the same estimate with I proportional to 9 + code. On the extracted line from code 4 to 5 it is 5.84 ns x 9 x (1/13 - 1/14) = 289 ps against 227.5 ps from the bench, and it is positive, as the bench's is. The bench's step is smaller because the DAC's range is compressed (I(31) / I(0) of the replicas is 3.62 and 4.09, against 40 / 9).
 
 The extracted tt run was repeated at a 2 ps cap as the second simulation:
 
@@ -176,25 +192,26 @@ with build/dev/delay_line_ext.toml, a private configuration that holds the same 
 
 | Figure | 10 ps cap | 2 ps cap |
 |---|---|---|
-| d0_min_ns | 2.55221 | 2.55179 |
-| d0_max_ns | 7.20741 | 7.20736 |
-| lsb_4ns_ps | 143.95 | 143.92 |
-| lsb_5ns_ps | 253.24 | 253.36 |
+| d0_min_ns | 2.00931 | 2.00884 |
+| d0_max_ns | 5.59807 | 5.59802 |
+| lsb_4ns_ps | 227.53 | 227.48 |
+| lsb_5ns_ps | 366.07 | 366.07 |
 
-Both caps chose the same codes. At the 10 ps cap the steps lie within 0.12 ps of the 2 ps run, and d0 within 0.42 ps, which is 0.02 % of a nanosecond figure. On the hand-written netlists a 20 ps cap moved lsb_5ns_ps by 0.5 ps against a 2 ps cap (318.12 against 318.63 ps), so the bench keeps the 10 ps cap.
+The run was made on 2026-12-23 with the 5.4 um load. Both caps chose the same codes. At the 10 ps cap the steps lie within 0.05 ps of the 2 ps run, and d0 within 0.47 ps, which is 0.02 % of a nanosecond figure. With the 7.4 um load the same comparison gave 0.12 ps and 0.42 ps. On the hand-written netlists with the 7.4 um load a 20 ps cap moved lsb_5ns_ps by 0.5 ps against a 2 ps cap (318.12 against 318.63 ps), so the bench keeps the 10 ps cap.
 
-A scratch probe on the hand-written netlists (build/dev/trim/edges.sp, not committed, same day) compared the tap change with a run held at tap code 4 from the start, on the same edges, at codes 31 and 0. On the second rising edge after the change d_4 agreed within 0.14 ps at tt, 0.07 ps at slow and 0.24 ps at fast. On the first it was off by up to 0.44 ps, as the architecture (section CI time) found for the taps bench.
+A scratch probe on the hand-written netlists with the 7.4 um load (build/dev/trim/edges.sp, not committed, same day) compared the tap change with a run held at tap code 4 from the start, on the same edges, at codes 31 and 0. On the second rising edge after the change d_4 agreed within 0.14 ps at tt, 0.07 ps at slow and 0.24 ps at fast. On the first it was off by up to 0.44 ps, as the architecture (section CI time) found for the taps bench.
 
 ## Bench time
 
-Each transient is 34 to 47 ns long, about 230 to 280 ns a corner. On one thread ngspice took these times.
+Each transient is 34 to 47 ns long, about 200 to 230 ns a corner. ngspice reported these analysis times on the extracted netlist with 343 MOS fingers, in the run of Results, while the primitives' run shared the 8-core machine.
 
 | Netlist | tt | slow | fast |
 |---|---|---|---|
-| extracted, 343 MOS fingers | 120 s | 133 s, seven transients | 130 s, seven transients |
-| hand-written | 116 s | 111 s | 107 s |
+| extracted, 5.4 um load | 112 s | 114 s | 101 s, five transients |
+| extracted, 7.4 um load, one thread alone | 120 s | 133 s, seven transients | 130 s, seven transients |
+| hand-written, 7.4 um load, one thread alone | 116 s | 111 s | 107 s |
 
-The extracted tt run at a 2 ps cap took 546 s. The bench is more than twice its aim of well under a minute a corner, and takes about 6.5 minutes of one core for three corners out of the 8 minutes on 2 cores that it shares with cal, power, sense and the fine-code rows.
+The extracted tt run at a 2 ps cap took 545 s. The bench is about twice its aim of well under a minute a corner, and takes about 5.5 minutes of one core for three corners out of the 8 minutes on 2 cores that it shares with cal, power, sense and the fine-code rows.
 
 | Change | Saving | Cost in accuracy |
 |---|---|---|
@@ -202,4 +219,4 @@ The extracted tt run at a 2 ps cap took 546 s. The bench is more than twice its 
 | take d_4 on the first rising edge after the change | about 17 % | up to 0.44 ps on d_4 |
 | a 20 ps cap | about 50 % | 0.5 ps on lsb_5ns_ps, beyond the rule of the architecture (section Verification) |
 
-None of these is taken in the bench as it stands.
+None of these is taken in the bench as it stands. The savings were estimated with the 7.4 um load.

@@ -1,6 +1,6 @@
 # Primitive benches
 
-The delay line is built from two primitives that you can bench on their own. delay_cell is one inverting current-starved stage with its fixed 7.4 um cap_cmim load, and cap_array is one unit-load pair, two cap_cmim units whose bottom plates an NMOS switch each connects to vss. Two ngspice decks in bench/ measure them, and signoff/primitives.toml holds their rows at tt, slow and fast.
+The delay line is built from two primitives that you can bench on their own. delay_cell is one inverting current-starved stage with its fixed 5.4 um cap_cmim load, and cap_array is one unit-load pair, two cap_cmim units whose bottom plates an NMOS switch each connects to vss. Two ngspice decks in bench/ measure them, and signoff/primitives.toml holds their rows at tt, slow and fast.
 
 ## delay_cell layout
 
@@ -12,7 +12,7 @@ delay_cell is drawn as six MOS fingers, and Magic extracts it as six MOS devices
 | input_p | 16/0.13 | 2 of 8 um | vertical, beside starve_p with the tops aligned, out between the gates and np outside, gates joined above the island to in |
 | input_n | 8/0.13 | 1 of 8 um | horizontal, out below the gate and nn above, gate contacted at its left end |
 | starve_n | 12/0.30 | 1 of 12 um | horizontal above input_n, nn below the gate and vss above, gate contacted at its right end |
-| load | cap_cmim, 7.4 um square | | at the top of the cell, over the NMOS and the top of the PMOS |
+| load | cap_cmim, 5.4 um square | | at the top of the cell, over the NMOS |
 
 The PMOS islands sit in an n-well ring in the lower part of the cell and the two NMOS columns in a p+ substrate ring above it. The load's Metal5 bottom plate is tied to vss through via stacks on the top side of the substrate ring, and out reaches the TopMetal1 top plate through a TopVia1 right of the plate.
 
@@ -33,7 +33,9 @@ Two cells placed one pitch apart connect with no wiring added, since every net t
 
 Both rings stop 0.31 um inside the side edges and only their Metal1 runs out to the edges, so the contact rows of two abutted rings stay 0.76 um apart.
 
-The top plate is the TopMetal1 rectangle from x = -3.70 to 3.70 and y = 15.65 to 23.05. A TopMetal1 tab 1.64 um tall joins it to the TopVia1 of out and reaches x = 5.78 between y = 20.47 and 22.11. The cell holds no other TopMetal1, TopVia1, TopVia2 or TopMetal2, and no Metal5 outside x = -4.30 to 5.46, so a block can widen the plate's TopMetal1 and run straps from it to the top edge.
+The top plate is the TopMetal1 rectangle from x = -2.70 to 2.70 and y = 17.65 to 23.05. A TopMetal1 tab 1.64 um tall joins it to the TopVia1 of out and reaches x = 4.78 between y = 20.47 and 22.11. The cell holds no other TopMetal1, TopVia1, TopVia2 or TopMetal2, and no Metal5 outside x = -3.30 to 4.46, so a block can widen the plate's TopMetal1 and run straps from it to the top edge.
+
+The load was 7.4 um square until the delay line was laid out whole. The line's columns of tap and fine pairs and their straps add about a third to every stage node, which made trim code 31 at slow 3.335 ns against at most 3 ns and put the tap step well below 10 ps. The 5.4 um load gives the node back about the capacitance that the architecture budgets (section Delay line, Budgets), with the block's loads counted (Delay line, Results).
 
 A row of three cells at the pitch, with a three-stage netlist, passed the kit's DRC deck and LVS (15 devices and 6 ports) in a private signoff configuration on 2026-12-23, and Magic's full DRC found no error in it.
 
@@ -46,9 +48,9 @@ bench/delay_cell.sp drives two chains from one pulse source with 300 ps edges an
 | line_full_ns | twelve stages with vbn at vdd and vbp at 0 | delay from the line input to the twelfth stage, the slower of the two edges |
 | stage_ps | five stages at a nominal bias | delay of the fourth stage, mean of its rising and falling input |
 
-The nominal bias comes from one ideal 286 uA reference current into diode-connected devices of the two starving devices' sizes, with 4 pF on each bias line. The current stays the same at every corner, so stage_ps shows how far a fixed bias moves the stage. Both figures are taken on the fifth and sixth edges, after four preconditioning edges.
+The nominal bias comes from one ideal 172 uA reference current into diode-connected devices of the two starving devices' sizes, with 4 pF on each bias line. The current stays the same at every corner, so stage_ps shows how far a fixed bias moves the stage. Both figures are taken on the fifth and sixth edges, after four preconditioning edges.
 
-The diodes are drawn with 4 um fingers, as the cell was before its redraw, and the model's current per um depends on the finger width. In a scratch DC operating point at tt, with the bench's bias and the drains at half supply, the cell's starve_n (one 12 um finger) carries 367 uA and its starve_p (two 16 um fingers) 262 uA, 1.28 and 0.92 times the reference current. The stage is therefore faster at this bias than the earlier cell (326.0 ps), and its falling output edge is faster than its rising one.
+The diodes are drawn with 4 um fingers, as the cell was before its redraw, and the model's current per um depends on the finger width. In a scratch DC operating point at tt on the extracted cell (build/dev/exp/dcop.sp, not committed, 2026-12-23), with the bench's bias and the drains at 0.6 V, the cell's starve_n (one 12 um finger) carries 236.3 uA and its starve_p (two 16 um fingers) 166.5 uA, 1.37 and 0.97 times the reference current, so the falling output edge is faster than the rising one. The reference current was 286 uA with the 7.4 um load and is 172 uA with the 5.4 um load, so that stage_ps stays near 333 ps at tt.
 
 ### Hand check of the stage delay
 
@@ -56,22 +58,24 @@ An edge of a stage takes about C_node (V/2) / I, where I is the current of the s
 
 | Quantity | Value | Source |
 |---|---|---|
-| MIM of the load | 83.3 fF | 1.5 fF/um2 area and 0.04 fF/um sidewall |
+| MIM of the load | 44.6 fF | 1.5 fF/um2 area and 0.04 fF/um sidewall |
 | wiring on out | 8.8 fF | extracted, every coupling of out summed |
 | next stage's input gates | 52.5 fF | 2.08 um2 of PMOS at 17.5 fF/um2 (toxo 1.97 nm) and 1.04 um2 of NMOS at 15.4 fF/um2 (toxo 2.24 nm) |
 | drain junctions on out | about 7 fF | 5.76 um2 at cjorbot near 1 fF/um2 and zero bias, with their edges |
-| C_node | about 152 fF | |
-| current of starve_n and starve_p | 367 uA and 262 uA | DC operating point of the bench's bias, drains at 0.6 V |
-| falling output, hand and bench (stage_rise) | 248 ps and 294.9 ps | |
-| rising output, hand and bench (stage_fall) | 347 ps and 330.7 ps | |
+| C_node | about 113 fF | |
+| current of starve_n and starve_p | 236.3 uA and 166.5 uA | DC operating point of the bench's bias, drains at 0.6 V |
+| falling output, hand and bench (stage_rise) | 287 ps and 314.4 ps | |
+| rising output, hand and bench (stage_fall) | 407 ps and 344.8 ps | |
 
-The hand values take the current as constant through the edge and the gates at their full oxide capacitance, and they fall 16 % short and 5 % over. A factor of 2 in the capacitance or the current would put them 50 % or more apart, and exchanged edges would make the bench's rising output the faster one.
+The hand values take the current as constant through the edge and the gates at their full oxide capacitance, and they fall 9 % short and 18 % over. A factor of 2 in the capacitance or the current would put them 50 % or more apart, and exchanged edges would make the bench's rising output the faster one.
 
-The 2 ps repeat of the tt point, `signoff sim build/dev/delay_cell.toml delay_cell --corner tt --at time_step=2e-12` on 2026-12-23, gave 1.1086 ns for line_full_ns and 312.74 ps for stage_ps, against 1.1095 ns and 312.78 ps at the 10 ps cap.
+The 2 ps repeat of the tt point, `signoff sim build/dev/delay_cell.toml delay_cell --corner tt --at time_step=2e-12` on 2026-12-23, gave 0.8119 ns for line_full_ns and 329.41 ps for stage_ps with the 5.4 um load, against 0.8131 ns and 329.57 ps at the 10 ps cap.
 
 ## cap_array bench
 
 bench/cap_array.sp builds two lines of a shaping stage, six stages and a load stage. Each line carries one cap_array on its nodes 2 and 3. The pair of one line has en at vdd and the pair of the other has en at 0, so one transient gives the step as the difference of their arrival times at node 6. Edges are named by node 0, the line input.
+
+Every node pair of both lines from node 0 to node 6 also carries the load of one column of delay_line with every unit off, the subcircuit column_load of bench/column_load.sp. It holds the column's tap pair, eight fine pairs (the block's mean is 7.875) and the wiring that the extracted block adds beyond the cells' own: 4.2 fF between the two nodes and 3.8 fF from each node to vss, taken from node n4 of the extracted delay_line. Nodes 1 to 5 thus see two columns, as every interior node of the line does, and the step is that of a pair in the line rather than on a bare stage. Without the columns the 5.4 um load gives a step of 13.26 ps at slow, above the row, while the line's own node makes it about 9.8 ps.
 
 Before it measures, the deck trims the reference current so that the stage is 333 ps at the corner. It runs three transients with a secant search on the inverse delay and measures in a fourth. Each step of the search is printed in the log as a `trim:` line.
 
@@ -95,7 +99,7 @@ You run both benches at the three corners with
 
     signoff sim signoff/primitives.toml delay_cell cap_array -j 3
 
-and one corner with `--corner slow`. Without a layout, or with `--schematic`, the benches use the hand-written netlists. The log of each run is build/signoff/primitives.sim.BENCHES/spec/BENCH/CORNER/run.log. On one thread and on the extracted netlists with the six-finger delay_cell, ngspice takes 4.0 to 4.4 s a corner for delay_cell and 13.3 to 14.1 s for cap_array, against 17.4 s and 37.9 s at tt with the earlier cell of 17 fingers. These times are wall times of `ngspice -b` on the decks that signoff wrote, on 2026-12-23.
+and one corner with `--corner slow`. Without a layout, or with `--schematic`, the benches use the hand-written netlists. The log of each run is build/signoff/primitives.sim.BENCHES/spec/BENCH/CORNER/run.log. On the extracted netlists with the six-finger delay_cell and the 5.4 um load, `signoff sim build/dev/delay_cell.toml cap_array --corner C -j 1` took 40.6 s at tt, 38.4 s at slow and 41.0 s at fast of wall time on 2026-12-23, while other runs shared the machine. The columns add 108 pair cells and 216 switch fingers to the deck, and cap_array took 13.3 to 14.1 s a corner on one thread without them. delay_cell takes 4.0 to 4.4 s a corner. build/dev/delay_cell.toml is a private configuration with the three corners, delay_cell, cap_array, cap_fine and bias_rppd, and the benches and rows of this page as signoff/primitives.toml holds them.
 
 Both decks cap the time step at 10 ps through the parameter time_step, which `--at time_step=2e-12` changes for a second simulation. A measure that finds no edge leaves a preset value that fails its row, such as 1e12 ps for a step.
 
@@ -103,29 +107,29 @@ Both decks cap the time step at 10 ps through the parameter time_step, which `--
 
 These figures come from
 
-    make build/gds/delay_cell.gds build/gds/cap_array.gds build/gds/bias_rppd.gds
-    signoff run build/dev/delay_cell.toml -j 2
+    make
+    signoff run signoff/primitives.toml -j 4
 
-run on 2026-12-23 on the extracted netlists, with the six-finger delay_cell, a 1.40 um unit and a 1.0 um switch, and the benches of this page. build/dev/delay_cell.toml is a private configuration that holds the three corners, delay_cell, cap_array and bias_rppd, their benches and these rows as signoff/primitives.toml holds them, so `signoff sim signoff/primitives.toml delay_cell cap_array -j 3` runs the same decks on the same netlists. The run ended SIGNOFF PASS, with DRC and LVS clean on the three cells.
+run on 2026-12-23 on the extracted netlists, with the six-finger delay_cell and its 5.4 um load, a 1.40 um unit and a 1.0 um switch, and the benches of this page, the cap_array bench with its columns. The run ended SIGNOFF FAIL on the rows that signoff/pending lists (the comparator's clock-to-q and the charge rows of the fine unit groups) and on the guard_ring lvs item with its 'tool:' row, with DRC and LVS clean on every other cell and every row of this page met.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
-| delay_cell.line_full_ns | 1.110 | 1.884 | 0.699 | at most 2.7 |
-| delay_cell.stage_ps | 312.8 | 363.0 | 285.7 | printed |
+| delay_cell.line_full_ns | 0.813 | 1.351 | 0.522 | at most 2.7 |
+| delay_cell.stage_ps | 329.6 | 360.8 | 321.4 | printed |
 | cap_array.stage_ps | 333.0 | 333.0 | 333.0 | 329.7 to 336.3 |
-| cap_array.switching_ua | 231.9 | 252.1 | 233.3 | printed |
-| cap_array.step_rise_ps | 9.881 | 10.181 | 9.209 | 7 to 13 |
-| cap_array.step_fall_ps | 9.812 | 10.143 | 9.151 | 7 to 13 |
-| cap_array.step_diff_pct | 0.696 | 0.381 | 0.634 | at most 1 |
+| cap_array.switching_ua | 251.4 | 267.3 | 257.5 | printed |
+| cap_array.step_rise_ps | 9.245 | 9.761 | 8.413 | 7 to 13 |
+| cap_array.step_fall_ps | 9.191 | 9.724 | 8.352 | 7 to 13 |
+| cap_array.step_diff_pct | 0.589 | 0.382 | 0.730 | at most 1 |
 | cap_array.ron_cu_pct | 0.701 | 1.166 | 0.502 | at most 2 |
-| cap_array.float_steady_min_v | -0.263 | -0.237 | -0.266 | at least -0.3 |
-| cap_array.float_first_min_v | -0.447 | -0.442 | -0.432 | printed |
+| cap_array.float_steady_min_v | -0.262 | -0.239 | -0.265 | at least -0.3 |
+| cap_array.float_first_min_v | -0.443 | -0.438 | -0.429 | printed |
 
-Every row holds. The step moves by 11 % between fast and slow at a fixed stage delay, and R_on C_u at slow is 1.17 %, 0.83 points below its bound. On the hand-written netlists (`--schematic`, same day) the step is 11.25 ps at tt, 11.68 ps at slow and 10.43 ps at fast, and R_on C_u at slow is 1.12 %. The page Primitive benches at the crossings gives the figures at the crossing corners, which were run with the earlier cell.
+Every row of this page holds. The step moves by 16 % between fast and slow at a fixed stage delay, and R_on C_u at slow is 1.17 %, 0.83 points below its bound. The page Primitive benches at the crossings gives the figures at the crossing corners, which were run with the earlier cell of 17 fingers and the 7.4 um load.
 
-The rising and falling steps differ by up to 0.70 %, against at most 0.09 % with the earlier cell. The benches bias the line through diodes of 4 um fingers, and the cell's wider fingers carry more NMOS and less PMOS current than those diodes (see the delay_cell bench), so the two edges of a stage no longer see equal currents. A scratch copy of both decks with the diodes drawn as finger copies of the new starving devices (one 12 um NMOS finger and two 16 um PMOS fingers) gave 0.016 %, 0.088 % and 0.038 % at tt, slow and fast, switching_ua of 273.0, 279.4 and 282.5 uA, and stage_ps of 328.4, 373.9 and 303.8 ps, on the same netlists and the same day.
+The rising and falling steps differ by up to 0.73 %, against at most 0.09 % with the earlier cell. The benches bias the line through diodes of 4 um fingers, and the cell's wider fingers carry more NMOS and less PMOS current than those diodes (see the delay_cell bench), so the two edges of a stage no longer see equal currents. With the 7.4 um load and no columns, a scratch copy of both decks with the diodes drawn as finger copies of the new starving devices (one 12 um NMOS finger and two 16 um PMOS fingers) gave 0.016 %, 0.088 % and 0.038 % at tt, slow and fast on the same day.
 
-line_full_ns is the delay of twelve stages with the starving devices driven fully on from the bias lines. It is the floor of the line, not the delay at DAC code 31 through the bias block, which is not built yet.
+line_full_ns is the delay of twelve stages with the starving devices driven fully on from the bias lines. It is the floor of the line, not the delay at DAC code 31 through the bias block, which the line estimate of the bias_rppd bench and the trim bench of the delay line give.
 
 ## Unit size
 
@@ -156,7 +160,7 @@ A pair adds C_u V / I_s to the line, where C_u is the unit's charge per volt wit
 | r = C_u V / I_s at 1.2 V | 10.75 ps | 9.08 ps | |
 | measured step, mean of both edges | 11.61 ps | 9.94 ps | bench at tt |
 
-The hand value is 7 % below the simulation on the hand-written netlist and 9 % below on the extracted one. The table's bench figures are those of the 17-finger delay_cell. With the redrawn cell of six fingers, `signoff run signoff/primitives.toml` on 2026-12-23 gave I_s 231.9 uA and a mean step of 9.85 ps at tt on the extracted netlists, so r = C_u V / I_s is 10.61 ps, 8 % above the simulation, and the check still holds within the same margin. It takes the current as constant through the crossing and leaves out the next stage, which sees the slower edge of a loaded node. A factor of 2 in the current or in the switched capacitance would put the two 50 % or more apart, and an off unit that still carried its whole charge would leave no step at all.
+The hand value is 7 % below the simulation on the hand-written netlist and 9 % below on the extracted one. The table's bench figures are those of the 17-finger delay_cell. With the redrawn cell of six fingers, `signoff run signoff/primitives.toml` on 2026-12-23 gave I_s 231.9 uA and a mean step of 9.85 ps at tt on the extracted netlists, so r = C_u V / I_s is 10.61 ps, 8 % above the simulation, and the check still holds within the same margin. With the 5.4 um load and the columns of the line, the same run as the Results section gave I_s 251.4 uA and a mean step of 9.218 ps at tt, and r = 2.051 fF x 1.2 V / 251.4 uA = 9.79 ps is 6 % above it. It takes the current as constant through the crossing and leaves out the next stage, which sees the slower edge of a loaded node. A factor of 2 in the current or in the switched capacitance would put the two 50 % or more apart, and an off unit that still carried its whole charge would leave no step at all.
 
 ## Second simulation at a 2 ps step
 
@@ -173,7 +177,7 @@ This run repeats the tt point of the cap_array bench on the extracted netlists a
 | float_steady_min_v | -0.26026 | -0.26027 |
 | float_first_min_v | -0.43847 | -0.43846 |
 
-Each edge direction is compared on its own. The steps move by at most 0.003 ps, and the rising and falling steps stay within 0.002 ps of each other at both time steps. With the redrawn delay_cell of six fingers, `signoff sim build/dev/delay_cell.toml cap_array --corner tt --at time_step=2e-12` on 2026-12-23 (a private configuration with the cap_array bench and rows) gave step_rise_ps 9.8838 against 9.8811 ps, step_fall_ps 9.8133 against 9.8125 ps and step_diff_pct 0.716 against 0.696 % at the 10 ps cap.
+Each edge direction is compared on its own. The steps move by at most 0.003 ps, and the rising and falling steps stay within 0.002 ps of each other at both time steps. With the redrawn delay_cell of six fingers, `signoff sim build/dev/delay_cell.toml cap_array --corner tt --at time_step=2e-12` on 2026-12-23 (a private configuration with the cap_array bench and rows) gave step_rise_ps 9.8838 against 9.8811 ps, step_fall_ps 9.8133 against 9.8125 ps and step_diff_pct 0.716 against 0.696 % at the 10 ps cap. With the 5.4 um load and the columns, the same command gave step_rise_ps 9.2537 against 9.2449 ps, step_fall_ps 9.1917 against 9.1907 ps and step_diff_pct 0.672 against 0.589 % at the 10 ps cap. The symmetry figure moves by 0.08 points because it is a difference of two steps 0.06 ps apart.
 
 ## Fine unit pair
 
@@ -227,28 +231,28 @@ bench/cap_fine_picks.ctl takes a step only when its measure holds one real value
 
 These figures come from
 
-    make build/gds/cap_fine.gds build/gds/cap_array.gds
-    signoff run build/dev/cap_fine.toml -j 2
+    make
+    signoff run signoff/primitives.toml -j 4
 
-run on 2026-12-23 on the extracted netlists, with the redrawn delay_cell of that day (6 extracted fingers). build/dev/cap_fine.toml holds the three corners, the cells cap_fine, cap_array and delay_cell, this bench and the rows under "Fine unit pair" in signoff/primitives.limits.toml. DRC and LVS were clean on all three cells.
+run on 2026-12-23 on the extracted netlists, with the six-finger delay_cell and its 5.4 um load, in the run of the Results section above. The cap_fine bench keeps bare lines, without the columns of the cap_array bench, because its rows judge the ratio of two steps that see the same node. Its steps are therefore larger than the line's.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
-| cap_fine.stage_ps | 333.0 | 333.0 | 333.0 | 329.7 to 336.3 |
-| cap_fine.tap_rise_ps | 9.836 | 10.156 | 9.155 | printed |
-| cap_fine.tap_fall_ps | 9.760 | 10.111 | 9.091 | printed |
-| cap_fine.step_rise_ps | 5.891 | 6.086 | 5.462 | printed |
-| cap_fine.step_fall_ps | 5.848 | 6.068 | 5.441 | printed |
-| cap_fine.ratio_rise | 0.5989 | 0.5993 | 0.5967 | printed |
-| cap_fine.ratio_fall | 0.5992 | 0.6001 | 0.5985 | printed |
-| cap_fine.ratio_min | 0.5989 | 0.5993 | 0.5967 | at least 0.55 |
-| cap_fine.ratio_max | 0.5992 | 0.6001 | 0.5985 | at most 0.65 |
-| cap_fine.step_diff_pct | 0.720 | 0.303 | 0.396 | at most 1 |
+| cap_fine.stage_ps | 332.9 | 332.9 | 333.0 | 329.7 to 336.3 |
+| cap_fine.tap_rise_ps | 14.10 | 14.84 | 12.71 | printed |
+| cap_fine.tap_fall_ps | 13.97 | 14.75 | 12.64 | printed |
+| cap_fine.step_rise_ps | 8.440 | 8.896 | 7.553 | printed |
+| cap_fine.step_fall_ps | 8.369 | 8.850 | 7.566 | printed |
+| cap_fine.ratio_rise | 0.5987 | 0.5993 | 0.5941 | printed |
+| cap_fine.ratio_fall | 0.5990 | 0.5998 | 0.5983 | printed |
+| cap_fine.ratio_min | 0.5987 | 0.5993 | 0.5941 | at least 0.55 |
+| cap_fine.ratio_max | 0.5990 | 0.5998 | 0.5983 | at most 0.65 |
+| cap_fine.step_diff_pct | 0.851 | 0.515 | 0.160 | at most 1 |
 | cap_fine.ron_cu_pct | 0.402 | 0.664 | 0.290 | at most 2 |
-| cap_fine.float_steady_min_v | -0.249 | -0.221 | -0.254 | at least -0.3 |
-| cap_fine.float_first_min_v | -0.414 | -0.402 | -0.403 | printed |
+| cap_fine.float_steady_min_v | -0.248 | -0.220 | -0.253 | at least -0.3 |
+| cap_fine.float_first_min_v | -0.409 | -0.397 | -0.400 | printed |
 
-Every row holds. The fine LSB is 0.597 r to 0.600 r at the three corners. The rising and falling fine steps differ by 0.72 % at tt because the line itself does, and the tap pair in the same deck shows 0.78 %. On the hand-written netlists (`--schematic`, same day) the ratio is 0.578 to 0.586.
+Every row holds. The fine LSB is 0.594 r to 0.600 r at the three corners. With the 7.4 um load (`signoff run build/dev/cap_fine.toml -j 2`, a private configuration with the three corners, cap_fine, cap_array and delay_cell, this bench and its rows, same day) the ratio was 0.597 to 0.600 and the tap step 9.09 to 10.16 ps, and on the hand-written netlists the ratio was 0.578 to 0.586. The hand check and the 2 ps repeat below were made with the 7.4 um load. The ratio depends on the two units' plates and not on the stage, which the unchanged ratio shows.
 
 ### Hand check of the ratio
 
@@ -291,4 +295,4 @@ The steps move by at most 0.0035 ps and the ratios by at most 0.0006. step_diff_
 
 ### Bench time
 
-On one thread, `signoff sim build/dev/cap_fine.toml cap_fine --corner CORNER -j 1` takes 21.1 s at tt, 21.3 s at slow and 20.0 s at fast of wall time on the extracted netlists with the delay_cell of 6 extracted fingers, including signoff's own setup. The deck runs four transients of 19 ns, three for the trim search and one for the figures, on 24 stages.
+On one thread, `signoff sim build/dev/cap_fine.toml cap_fine --corner CORNER -j 1` takes 21.1 s at tt, 21.3 s at slow and 20.0 s at fast of wall time on the extracted netlists with the delay_cell of 6 extracted fingers and its 7.4 um load, including signoff's own setup. The deck runs four transients of 19 ns, three for the trim search and one for the figures, on 24 stages.
