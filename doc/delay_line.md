@@ -101,7 +101,7 @@ These figures come from
     make
     signoff run signoff/tester.toml -j 3
 
-run on 2026-12-23 on the extracted netlist of delay_line with the 5.4 um stage load, in the run that passed drc, lvs and pex (Layout). The run ended SIGNOFF FAIL only on the rows of later issues that signoff/pending lists.
+run on 2026-12-23 on the extracted netlist of delay_line with the 5.4 um stage load, on the tree of commit cda6f66, in the run that passed drc, lvs and pex (Layout). The run ended SIGNOFF FAIL only on the rows of later issues that signoff/pending lists.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|

@@ -110,7 +110,7 @@ These figures come from
     make
     signoff run signoff/primitives.toml -j 4
 
-run on 2026-12-23 on the extracted netlists, with the six-finger delay_cell and its 5.4 um load, a 1.40 um unit and a 1.0 um switch, and the benches of this page, the cap_array bench with its columns. The run ended SIGNOFF FAIL on the rows that signoff/pending lists (the comparator's clock-to-q and the charge rows of the fine unit groups) and on the guard_ring lvs item with its 'tool:' row, with DRC and LVS clean on every other cell and every row of this page met.
+run on 2026-12-23 on the extracted netlists of the tree of commit cda6f66, with the six-finger delay_cell and its 5.4 um load, a 1.40 um unit and a 1.0 um switch, and the benches of this page, the cap_array bench with its columns. The run ended SIGNOFF FAIL on the rows that signoff/pending lists (the comparator's clock-to-q and the charge rows of the fine unit groups) and on the guard_ring lvs item with its 'tool:' row, with DRC and LVS clean on every other cell and every row of this page met.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
