@@ -303,6 +303,18 @@ proc netcheck::show {key value} {
     return [format %.7g $value]
 }
 
+# Compare an instance's type and nodes with the dict's
+proc netcheck::shape_problems {cell name want have} {
+    set problems {}
+    if {[dict get $have type] ne [dict get $want type]} {
+        lappend problems "$cell: $name is [dict get $have type], the dict says [dict get $want type]"
+    }
+    if {[dict get $have nodes] ne [dict get $want nodes]} {
+        lappend problems "$cell: $name connects [dict get $have nodes], the dict says [dict get $want nodes]"
+    }
+    return $problems
+}
+
 # Compare a dict with its netlist
 # Returns a list of differences, empty when they agree; unreadable input is an error.
 proc netcheck::compare {cell spec path} {
@@ -317,12 +329,7 @@ proc netcheck::compare {cell spec path} {
             continue
         }
         set have [dict get $found $name]
-        if {[dict get $have type] ne [dict get $want type]} {
-            lappend differences "$cell: $name is [dict get $have type], the dict says [dict get $want type]"
-        }
-        if {[dict get $have nodes] ne [dict get $want nodes]} {
-            lappend differences "$cell: $name connects [dict get $have nodes], the dict says [dict get $want nodes]"
-        }
+        lappend differences {*}[netcheck::shape_problems $cell $name $want $have]
         dict for {key value} [dict get $want params] {
             if {[dict exists $have params $key]} {
                 set actual [dict get $have params $key]
@@ -834,12 +841,7 @@ proc netcheck::block_compare {name block primitives path} {
             continue
         }
         set have [dict get $found $instance]
-        if {[dict get $have type] ne [dict get $want type]} {
-            lappend differences "$name: $instance is [dict get $have type], the dict says [dict get $want type]"
-        }
-        if {[dict get $have nodes] ne [dict get $want nodes]} {
-            lappend differences "$name: $instance connects [dict get $have nodes], the dict says [dict get $want nodes]"
-        }
+        lappend differences {*}[netcheck::shape_problems $name $instance $want $have]
         if {[dict size [dict get $have params]]} {
             lappend differences "$name: $instance carries [join [dict keys [dict get $have params]] {, }]=, a block instance takes no parameter"
         }

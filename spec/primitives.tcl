@@ -43,25 +43,18 @@ dict set primitives cap_fine {
 }
 
 # Groups of fine unit pairs, one switch for each port's units of the group
-# The switch is group times the fine unit's width, so R_on C stays that of one unit.
-# dummies counts the whole cell, two in every row.
-dict set primitives cap_fine2 {
-    ports {a b en vss}
-    unit {type cap_cmim w 1.15 l 1.15}
-    switch {type sg13_lv_nmos w 2.4 l 0.13 nf 1}
-    units {a b}
-    group 2
-    dummies 4
-}
-
-dict set primitives cap_fine4 {
-    ports {a b en vss}
-    unit {type cap_cmim w 1.15 l 1.15}
-    switch {type sg13_lv_nmos w 4.8 l 0.13 nf 1}
-    units {a b}
-    group 4
-    dummies 8
-}
+# Each group takes cap_fine's unit, and its switch is group times as wide, so
+# R_on C stays that of one unit. dummies counts the whole cell, two in every row.
+set primitives [apply {{primitives} {
+    foreach group {2 4} {
+        set fine [dict get $primitives cap_fine]
+        dict set fine switch w [expr {$group * [dict get $fine switch w]}]
+        dict set fine group $group
+        dict set fine dummies [expr {$group * [dict get $fine dummies]}]
+        dict set primitives cap_fine$group $fine
+    }
+    return $primitives
+}} $primitives]
 
 # Inverter pair
 dict set primitives inv_pair_cc {

@@ -11,7 +11,7 @@ cap_fine2 and cap_fine4 hold 2 and 4 fine unit pairs in one column with a single
 | en | gate of both shared switches, on Metal2 at the bottom of the ring |
 | vss | substrate ring, both switch sources and every dummy |
 
-Every unit is a 1.15 um cap_cmim, as in cap_fine. Each shared switch is N x 1.2 um wide at 0.13 um in one finger, so that R_on times the N units' capacitance stays that of one cap_fine unit. Every row has its own two end dummies with both plates on vss. The sizes are in the cap_fine2 and cap_fine4 dicts of spec/primitives.tcl. The `group` key gives the number of rows, and `dummies` counts the dummies of the whole cell. netlist/cap_fine2.spice and netlist/cap_fine4.spice name the units xunit_a_1 to xunit_a_N and xunit_b_1 to xunit_b_N, all units of a port on one bottom-plate net, and tests/netcheck.test compares them with the dicts.
+Every unit is a 1.15 um cap_cmim, as in cap_fine. Each shared switch is N x 1.2 um wide at 0.13 um in one finger, so that R_on times the N units' capacitance stays that of one cap_fine unit. Every row has its own two end dummies with both plates on vss. The cap_fine2 and cap_fine4 dicts of spec/primitives.tcl are made from cap_fine's, with the switch width, the dummy count and the group key scaled, so a group always takes cap_fine's unit. The `group` key gives the number of rows, and `dummies` counts the dummies of the whole cell. netlist/cap_fine2.spice and netlist/cap_fine4.spice name the units xunit_a_1 to xunit_a_N and xunit_b_1 to xunit_b_N, all units of a port on one bottom-plate net, and tests/netcheck.test compares them with the dicts.
 
 ## Layout
 
