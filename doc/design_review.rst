@@ -112,3 +112,8 @@ The design review of the tester found its first cases in the plan before design 
      - medium
      - A fine LSB of about 0.55 r to 0.65 r, with coverage computed from the r measured at each corner with the fine array's load.
      - Not built yet: the coverage row.
+   * - 21
+     - Near the trimmed point the loop edge meets the next SUT edge in the select gate, so each edge's delay follows the period before it.
+     - high
+     - Not designed yet.
+     - cal_agreement, unmet and listed in signoff/pending.

@@ -4,7 +4,7 @@ delay_line is the line of the tester's central block: the line input gate, twelv
 
 ## Circuit
 
-The line input gate of tap_mux passes sut when run = 1 and cal = 0, passes the loop when cal = 1, and holds n0 low when run = 0. Stage i of delay_cell drives node n_i from n_(i-1), and n12 is the tap node. Each stage node carries the stage's 5.4 um cap_cmim load (see Stage load). An inv_pair_cc on the tap node holds the first inverter of the CLK buffer on side a and the cal inverter on side b, so both load the tap node alike in every mode. A second inv_pair_cc holds the CLK buffer's second inverter, whose output is line, and the buffer that drives osc from the loop. line therefore rises a delay after sut rises.
+The line input gate of tap_mux passes sut when run = 1 and cal = 0, passes the loop when cal = 1, and holds n0 low when run = 0. Stage i of delay_cell drives node n_i from n_(i-1), and n12 is the tap node. Each stage node carries the stage's 5.4 um cap_cmim load (see Stage load). An inv_pair_cc on the tap node holds the first inverter of the CLK buffer on side a and the cal inverter on side b, so both load the tap node alike in every mode. A second inv_pair_cc holds the CLK buffer's second inverter, whose output is line, and the buffer that drives osc from the loop. line therefore rises a delay after sut rises. In sampling mode the cal inverter still drives loop. When the line is trimmed to the SUT period, the loop edge reaches the select gate just as the next SUT edge enters it, so the delay of each edge moves with the period before it and the tap steps near the trimmed point are uneven.
 
 Tap pair k (cap_array, switched by en_k of the decoder) sits on nodes n_(k+1) and n_(k+2), one pair on each node pair from n1 to n8. The fine pairs (cap_fine, a 1.15 um unit with a 1.2 um switch, about 0.6 of a tap pair's step) sit on the eight node pairs from (n1, n2) to (n8, n9). Bits 5, 4 and 3 put four, two and one pairs on every node pair. Bits 2, 1 and 0 take node pairs 0, 2, 4 and 6, then 1 and 5, then 3, so no node pair carries two of the low bits. Every unit keeps its own switch. The group bench that the architecture asks for before units share a switch (section Delay line) was built with the cells cap_fine2 and cap_fine4, and a unit in a group switched 5 % to 8 % more charge than a separate pair's against at most 0.5 % (Fine unit groups), so no switch is shared.
 
